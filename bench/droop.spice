@@ -1,0 +1,34 @@
+droop: the held reference over 200 us with DET at its burst level
+* DET is pulled 140 mV down through 108 kohm of poly, the level that a -30 dBm burst gives.
+* We do not drive the detector with a slow carrier: below about 30 MHz the carrier passes CL, rides
+* on DET into the comparator and the switch, and is rectified onto REF, which a 1.9 GHz burst never does.
+VDDA vdda 0 {vdd}
+VEN enx 0 pwl(0 0 10n 0 12n {vdd})
+REN enx en 1k
+VZERO zx 0 pwl(0 0 10n 0 12n {vdd} 1.01u {vdd} 1.012u 0)
+RZERO zx zero 1k
+VREL rx 0 pwl(0 0 1.0725u 0 1.0745u {vdd})
+RREL rx rel 1k
+VPULL pullx 0 pwl(0 {vdd/2} 2u {vdd/2} 2.1u 0)
+XPULL pullx det 0 sky130_fd_pr__res_high_po W=1 L=332
+
+XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
+XENV vdda 0 vdda det nbdet en hzw_envdet
+XREF vdda 0 det ref zero en hzw_refhold
+XCMP vdda 0 ref det out nbcmp en rel vdda 0 hzw_comp
+XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
+
+.save v(ref) v(det) v(out) v(vdda)
+.tran 10n 204u 0 100n
+.control
+run
+meas tran det_idle avg v(det) from=1.5u to=2u
+meas tran det_burst avg v(det) from=3.5u to=4u
+meas tran ref_start find v(ref) at=4u
+meas tran ref_end find v(ref) at=204u
+let droop_mv = abs(ref_end - ref_start)*1000
+let det_burst_mv = (det_idle - det_burst)*1000
+echo "droop_mv = $&droop_mv"
+echo "det_burst_mv = $&det_burst_mv"
+.endc
+.end

@@ -1,0 +1,47 @@
+refhold: zeroing error and injection over the DET window, from both ends of REF
+* DET comes from the real detector and is pulled over its window through 108 kohm of poly.
+* The run starts at the instant of wake with REF preset, so the sleep pull-down gets no time to help.
+.param vshift = 0
+.param ref0 = 0
+
+VDDA vdda 0 {vdd}
+VEN enx 0 pwl(0 0 10n 0 12n {vdd})
+REN enx en 1k
+VZERO zx 0 pwl(0 0 10n 0 12n {vdd} 1.01u {vdd} 1.012u 0)
+RZERO zx zero 1k
+VREL rx 0 pwl(0 0 1.0725u 0 1.0745u {vdd})
+RREL rx rel 1k
+VSHIFT shiftx 0 {vshift}
+XSHIFT shiftx det 0 sky130_fd_pr__res_high_po W=1 L=332
+
+XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
+XENV vdda 0 vdda det nbdet en hzw_envdet
+XREF vdda 0 det ref zero en hzw_refhold
+XCMP vdda 0 ref det out nbcmp en rel vdda 0 hzw_comp
+XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
+
+.ic v(det)={vdd} v(ref)={ref0}
+.save v(ref) v(det) v(vdda)
+.tran 2n 3u 0 5n uic
+.control
+let supply = @vdda[dc]
+foreach shift 0 0.5 0.75
+  foreach preset 0 1
+    let vs = $shift * supply
+    let r0 = $preset * supply
+    alterparam vshift = $&vs
+    alterparam ref0 = $&r0
+    reset
+    run
+    meas tran det_end avg v(det) from=2.8u to=3u
+    meas tran ref_zero find v(ref) at=1.01u
+    meas tran ref_held find v(ref) at=1.5u
+    let zero_error_mv = (ref_zero - det_end)*1000
+    let injection_mv = (ref_held - ref_zero)*1000
+    echo "det_v = $&det_end"
+    echo "zero_error_mv = $&zero_error_mv"
+    echo "injection_mv = $&injection_mv"
+  end
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+* rfgain: RF stage gain, M1's gate to the detector's input, with its bias and the detector as load
+
+Vdd vdda 0 {vdd}
+Vrf vdda_rf 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+
+* 50 ohm source
+Vin src 0 dc 0 ac 1
+Rs src rfin 50
+
+Xbias vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
+Xrf vdda_rf 0 rfin tank nb_rf nb_cas en hzw_rf
+Xdet vdda 0 tank det nb_det en hzw_envdet
+
+* estimated wiring of TANK between the stage and the detector
+Cwire tank 0 20f
+
+* TANK starts at VDDA in the transients below, as it hangs from the supply through the
+* inductor. Gear damps what is left of the ring at t = 0, which trapezoidal steps of 1 to 2 ns,
+* far longer than its period, carry through the whole run.
+.ic v(tank)={vdd}
+
+.save i(vrf) xrf.g xdet.g
+.control
+option method=gear
+
+* supply current, woken from all nodes grounded and averaged once settled
+tran 1n 2u uic
+let charge = integ(i(vrf)*(time ge 1.8e-6))
+let irf_ua = -1e6*charge[length(charge) - 1]/0.2e-6
+echo "irf_ua = $&irf_ua"
+
+* gain around 1.9 GHz, 1 MHz steps; peak and -3 dB edges are read off the grid
+ac lin 2001 1.0g 3.0g
+let f = real(frequency)
+let gain = db(v(xdet.g)/v(xrf.g))
+meas ac gain_db find gain at=1.9g
+let peak = vecmax(gain)
+let f_peak_ghz = vecmax(f*(gain ge peak))/1e9
+let band = gain ge (peak - 3)
+let bw_mhz = (vecmax(f*band) - vecmin(f + 1e12*(1 - band)))/1e6
+echo "f_peak_ghz = $&f_peak_ghz"
+echo "bw_mhz = $&bw_mhz"
+
+* sleep leakage of the stage, BIAS_EN low
+alter ven dc=0
+tran 2n 4u uic
+let charge = integ(i(vrf)*(time ge 3e-6))
+let isleep_rf_na = -1e9*charge[length(charge) - 1]/1e-6
+echo "isleep_rf_na = $&isleep_rf_na"
+.endc

@@ -1,0 +1,50 @@
+trip: comparator trip points through the sampled reference
+* DET comes from the real detector; the ramp enters DET through a 270 kohm poly resistor, and the
+* zero phase samples its static pull, so (REF - DET) starts from the injection offset.
+.param hys = 1
+.param h0 = {vdd*(hys - 2*floor(hys/2))}
+.param h1 = {vdd*floor(hys/2)}
+
+VDDA vdda 0 {vdd}
+VEN enx 0 pwl(0 0 50n 0 52n {vdd})
+REN enx en 1k
+VZERO zx 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)
+RZERO zx zero 1k
+VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
+RREL rx rel 1k
+VH0 h0 0 {h0}
+VH1 h1 0 {h1}
+
+XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
+XENV vdda 0 vdda det nbdet en hzw_envdet
+XREF vdda 0 det ref zero en hzw_refhold
+XCMP vdda 0 ref det out nbcmp en rel h0 h1 hzw_comp
+XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
+
+* ramp of (REF - DET): up to +60 mV, down to -60 mV, back, at about 1 mV/us
+VRAMP rampx 0 pwl(0 0.70 2u 0.70 62u -0.10 182u 1.50 242u 0.70)
+XRAMP rampx det 0 sky130_fd_pr__res_high_po W=1 L=830
+
+.save v(ref) v(det) v(out) v(vdda)
+.tran 20n 242u
+.control
+run
+let vhalf = v(vdda)[0]/2
+let diff = v(ref) - v(det)
+meas tran det_v find v(det) at=1.04u
+meas tran vr find diff when v(out)=vhalf rise=1
+meas tran vf find diff when v(out)=vhalf fall=1
+meas tran span_max max diff from=2u to=242u
+meas tran span_min min diff from=2u to=242u
+let vr_mv = vr*1000
+let vf_mv = vf*1000
+let window_mv = vr_mv - vf_mv
+let span_max_mv = span_max*1000
+let span_min_mv = span_min*1000
+echo "vr_mv = $&vr_mv"
+echo "vf_mv = $&vf_mv"
+echo "window_mv = $&window_mv"
+echo "ramp_max_mv = $&span_max_mv"
+echo "ramp_min_mv = $&span_min_mv"
+.endc
+.end

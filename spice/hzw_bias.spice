@@ -1,0 +1,71 @@
+* hzw_bias: constant-gm bias with gated start-up, and the supply-derived detector bias
+.subckt hzw_bias VDDA VSS BIAS_EN NB_RF NB_CAS NB_DET NB_CMP
+
+* enable inverter, L = 0.5 for leakage
+XIEN_P ENB BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIEN_N ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS mirror: 1 uA/um, gm/ID 13. L = 0.5 keeps PG near 0.2 pF, which sets the start-up time.
+XMP1 NG PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* NMOS pair, K = 4: MN1 at 2.5 uA/um (gm/ID 9.8), each MN2 copy at 0.6 uA/um (gm/ID 16.6)
+XMN1 NG NG FOOT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2A PG NG NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2B PG NG NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2C PG NG NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2D PG NG NR VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 8.7 kohm: 87 mV of VGS difference gives the 10 uA unit at tt
+XRB NR FOOT VSS sky130_fd_pr__res_high_po W=1 L=25.5
+
+* footer, 4 mV at 20 uA
+XMF FOOT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sleep: PG to VDDA, NG to VSS
+XMPU PG BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNG NG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up
+* X is low in sleep and after power-up, so MPI feeds NG until MPS, a tenth of a mirror
+* device, has charged X to VDDA; MPI is then off and MPS carries no current.
+* MPI's L = 1 limits the kick, so the current does not overshoot from the grounded state.
+XMPS X PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNX X ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPE INJ ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI NG X INJ VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NB_CMP: one unit into the comparator's tail device
+XMP3 NB_CMP PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDC NB_CMP NB_CMP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCC NB_CMP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NB_RF: two units into one finger of M1 (10 uA/um, gm/ID 13.7) and two fingers of its footer.
+* The replica's VDS is its VGS, 0.27 V above M1's, so M1 carries 43x rather than 53x.
+XMP4A NB_RF PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP4B NB_RF PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDR NB_RF NB_RF RFS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFR RFS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMCR NB_RF ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NB_CAS: one unit through M2's density (10 uA/um, gm/ID 13.4) over a triode device, which
+* leaves M1 a VDS of 0.5 V at tt and 0.4 V at ss_cold
+XMP5 NB_CAS PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDK NB_CAS NB_CAS CASS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTK CASS NB_CAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMCK NB_CAS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NB_DET: (VDDA - VGS)/RL, about 40 uA at tt, not constant-gm.
+* The branch is a full copy of the detector (header, RL, four MD fingers, footer), so the detector's
+* drop equals VDDA - VGS and DET sits at one VGS whatever the supply and temperature. A 1:1 copy
+* keeps the diode's 1/gm low: a supply step that Cc couples into MD's gate then moves DET by only
+* Cc*dV/dt*RL, 5 mV for 20 mV in 100 ns.
+XMHD DH ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRD DH NB_DET VSS sky130_fd_pr__res_high_po W=1 L=83
+XMDD1 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD2 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD3 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD4 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMFD DS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCD NB_DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends hzw_bias

@@ -1,0 +1,23 @@
+* hzw_top: the analog top, five leaves and the estimated wire loads between them
+.subckt hzw_top VDDA VSS RFIN BIAS_EN ZERO RELEASE HYS0 HYS1 OUT
+XBIAS VDDA VSS BIAS_EN NB_RF NB_CAS NB_DET NB_CMP hzw_bias
+XRF VDDA VSS RFIN TANK NB_RF NB_CAS BIAS_EN hzw_rf
+XENV VDDA VSS TANK DET NB_DET BIAS_EN hzw_envdet
+XREF VDDA VSS DET REF ZERO BIAS_EN hzw_refhold
+XCMP VDDA VSS REF DET OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1 hzw_comp
+
+* estimated wire loads (0.1 fF/um on metal 2 and 3 over the floorplan's lengths)
+* TANK runs 150 um from the RF stage to the detector; the tank's tuning takes it in
+CW_TANK TANK VSS 20f
+CW_RFIN RFIN VSS 10f
+CW_DET DET VSS 8f
+CW_REF REF VSS 8f
+CW_NB_RF NB_RF VSS 10f
+CW_NB_CAS NB_CAS VSS 10f
+CW_NB_DET NB_DET VSS 20f
+CW_NB_CMP NB_CMP VSS 15f
+CW_BIAS_EN BIAS_EN VSS 30f
+CW_ZERO ZERO VSS 10f
+CW_RELEASE RELEASE VSS 10f
+CW_OUT OUT VSS 10f
+.ends hzw_top
