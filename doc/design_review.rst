@@ -23,7 +23,7 @@ First round
      - The hold switch (nfet_01v8, L = 1 um) has no overdrive at ss_cold with DET near 1 V, so REF
        keeps its old value and a burst is missed or OUT fires at release.
      - blocker
-     - DET idles one VGS above VSS (0.68 to 0.74 V over the corners). The switch is nfet_01v8_lvt,
+     - DET idles one VGS above VSS (0.67 to 0.72 V over the corners). The switch is nfet_01v8_lvt,
        W/L = 4/1, gated rail to rail by two inverters on VDDA.
      - Bench ``refhold`` at every corner, DET pulled from 0.56 to 0.91 V, REF from 0 V and from
        VDDA: row ``refhold_zero_error`` (within 0.5 mV). Bench ``wake`` at every corner.
@@ -80,8 +80,9 @@ First round
    * - R10
      - The -36 dBm stretch row was out of reach by construction.
      - minor
-     - DET moves about 120 mV at tt at -30 dBm. At -36 dBm it moves a quarter of that, below VR,
-       so the stretch row is still missed.
+     - Not reached yet. DET drops 122 mV at tt at -30 dBm (55 mV at ss_cold), and 31 mV at
+       -36 dBm, below VR, so the stretch row is still missed; the open row ``det_burst`` tracks the
+       detector's signal.
      - Stretch row ``detect_m36_stretch`` (printed, gates nothing).
    * - R11
      - A 20 mV supply step moved REF - DET by 20 mV, because REF sat on a capacitor to VSS while DET
@@ -89,7 +90,7 @@ First round
      - major
      - Superseded by S1: DET no longer follows VDDA, so the hold capacitor returns to VSS. A step
        couples through the detector's Cc into MD's gate; RG (4 kohm) and a 1:1 bias replica keep
-       the resulting dip of DET to about 15 mV at tt.
+       the resulting rise of REF - DET to 13.8 mV at tt and 17.4 mV at ss_cold.
      - Bench ``quiet`` (20 mV in 100 ns on VDDA) at every corner and in mismatch:
        rows ``no_false_edge`` and ``no_false_edge_mismatch``; it prints the largest REF - DET.
 
@@ -111,8 +112,8 @@ Second reading
        corners never pair hot with low supply.
      - major
      - MD's bias is a full copy of the detector (header, RL, four MD fingers, footer) fed from
-       VDDA through RL, so I*RL = VDDA - VGS and DET sits at one VGS: 0.68 to 0.74 V at the three
-       corners, and independent of the supply.
+       VDDA through RL, so I*RL = VDDA - VGS and DET sits at one VGS: 0.67 to 0.72 V at the three
+       corners, 0.66 to 0.67 V at 1.62 V and 70 C, and independent of the supply.
      - Rows ``det_level``, ``det_level_hot_low_supply``, ``trip_fall_hot_low_supply`` and
        ``trip_rise_hot_low_supply`` (bench ``trip`` at 1.62 V and 70 C at every corner).
    * - S2

@@ -3,7 +3,7 @@
 
 * input coupling and gate bias
 * Cc is about 10x MD's gate. TANK follows VDDA, so a supply step reaches the gate through Cc and
-* leaves through RG; RG*Cc of 4.4 ns keeps a 20 mV step in 100 ns to 1 mV there (17 mV on DET).
+* leaves through RG. RG*Cc of 4.4 ns keeps a 20 mV step in 100 ns under 1 mV on the gate.
 XCC TANK G sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XRG NB_DET G VSS sky130_fd_pr__res_high_po W=0.69 L=7.4
 
@@ -16,7 +16,7 @@ XMD2 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=1
 XMD3 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMD4 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* footer, bypassed at RF
+* footer, bypassed at RF (a few mV at 40 uA)
 XMF S BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
@@ -24,5 +24,6 @@ XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * RL and its header copy the bias replica, so I*RL = VDDA - VGS(replica). The header is always on.
 XMH H VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=83
+* CL, 0.2 pF: 5 ns with RL, and the 3.8 GHz ripple down to a few mV
 XCL DET VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 .ends hzw_envdet

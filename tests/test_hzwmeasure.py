@@ -74,6 +74,7 @@ class WakeTest(unittest.TestCase):
         np.testing.assert_allclose(figures["zero_error_mv"], [0.0], atol=1e-3)
         np.testing.assert_allclose(figures["injection_mv"], [-0.6], atol=1e-3)
         np.testing.assert_allclose(figures["iactive_ma"], [1.0], rtol=1e-3)
+        np.testing.assert_allclose(figures["det_burst_mv"], [150.0], atol=1e-3)
 
     def test_slow_window_in_either_order(self):
         for rise in ([0.2e-6, 1.4e-6], [1.4e-6, 0.2e-6]):

@@ -185,6 +185,8 @@ def measure_wake(waves, supply, settle_mv=1.0, limit_us=1.0, valid_limit_us=2.0)
     else:
         settled = time[span][outside[-1] + 1]
 
+    burst_level = mean_between(time, waves["det"], start + 0.5e-6, ends[-1] - 0.1e-6)
+    figures["det_burst_mv"] = [(det_idle - burst_level) * 1e3]
     figures["valid_us"] = [(max(valid_rise, settled) - enable) * 1e6]
     figures["zero_error_mv"] = [(ref_zero - det_idle) * 1e3]
     figures["injection_mv"] = [injection * 1e3]

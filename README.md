@@ -25,7 +25,33 @@ Every figure below comes from the schematic (transistors of the kit, estimated w
 external inductor lumped), in the run `signoff run signoff/hazewake.toml`
 (report in build/signoff/hazewake/report.json). Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| row (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| one clean pulse per burst, two windows, whole circuit with the sequencer (frame_ok = 1) | 1 | 1 | 1 |
+| rise after the burst's start (1 us) | 0.095 us | 0.209 us | 0.085 us |
+| fall after the burst's end (1 us) | 0.169 us | 0.213 us | 0.120 us |
+| enable to valid, comparator input settled to 1 mV (2 us; stretch 1.5 us) | 1.23 us | 1.23 us | 1.23 us |
+| output edges with no input, 200 us and a 20 mV supply step (0) | 0 | 0 | 0 |
+| held reference droop over 200 us (2 mV) | 0.29 mV | 0.25 mV | 0.57 mV |
+| analog sleep current (25 nA) | 3.0 nA | 2.8 nA | 3.5 nA |
+| active current at 1.8 V and 27 C (1.2 mA) | 1.007 mA | | |
+| RF gain, M1's gate to the detector's input, 1.9 GHz (10 dB) | 16.3 dB | 11.8 dB | 17.1 dB |
+| bias start-up to 0.1%, worse of two starts (0.5 us) | 0.18 us | 0.27 us | 0.12 us |
+| falling trip point VF, default code (18 mV, project's row) | 26.4 mV | 22.9 mV | 30.3 mV |
+| rising trip point VR, default code (50 mV, project's row) | 39.6 mV | 34.6 mV | 45.0 mV |
+| zeroing error at the end of ZERO, whole circuit (0.5 mV, project's row) | 0.00001 mV | 0.003 mV | -0.0001 mV |
+| DET's drop under a -30 dBm burst (100 mV, project's row, open) | 122 mV | 55 mV | 119 mV |
+| detection at -36 dBm (stretch) | missed | missed | missed |
+
+In mismatch (10 samples at tt) the rise stays under 0.12 us and the fall under 0.20 us, and no
+sample at any corner gives a false edge in the quiet window. Over 30 samples at tt the trip points
+are VF >= 21.6 mV and VR <= 44.7 mV at 3 sigma. The detector's idle level DET is 0.69, 0.72 and
+0.67 V, and 0.66 to 0.67 V at 1.62 V and 70 C. The macro does not yet detect a -36 dBm burst:
+DET then drops 31 mV at tt and 14 mV at ss_cold, below VR. At ss_cold the -30 dBm drop also misses
+the project's 100 mV, because the RF gain falls 4.5 dB from tt (see `signoff/pending`).
+
+The waveforms of the wake bench at tt in that run are in `doc/wake_tt.png`, drawn by
+`tools/plot_wake.py` from the bench's own output.
 
 The rows still open, and the parts not built yet, are listed in `signoff/pending`, which the test
 command prints. Design notes are in `doc/design.md`, the review of the plan in

@@ -13,9 +13,9 @@ gives them from the whole run.
 | block | current | what sets it |
 |---|---|---|
 | hzw_rf | 0.86 mA | M1 is 53 fingers of the NB_RF replica at L = 0.15 (gm 12.3 mS) |
-| hzw_bias | about 100 uA | constant-gm unit of 10 uA, its mirror outputs, and the 40 uA detector replica |
+| hzw_bias | 99 uA | constant-gm unit of 10 uA, its mirror outputs, and the 40 uA detector replica |
 | hzw_envdet | 40 uA | four MD fingers, W/L = 5/0.5, at 2 uA/um (gm/ID 16) |
-| hzw_comp | about 15 uA | one bias unit in the tail, copies of the first-stage diodes in the second stage |
+| hzw_comp | 9 uA | one bias unit in the tail; the second stage draws current only while OUT is high |
 | hzw_refhold | 0 | switch, dummy and static inverters |
 
 The whole macro draws 1.01 mA at tt (wake bench, `iactive_ma`).
@@ -25,7 +25,7 @@ The whole macro draws 1.01 mA at tt (wake bench, `iactive_ma`).
 MD's current is not constant-gm. The bias holds a full copy of the detector: a PMOS header, one
 RL, four MD fingers and a footer, from VDDA to VSS, with the fingers diode-connected. Its current
 is (VDDA - VGS)/RL, and MD mirrors it 1:1 into its own RL, so the drop across RL is VDDA - VGS and
-DET sits at exactly one VGS above VSS. DET is then 0.68 V to 0.74 V over the corners, and it does
+DET sits at exactly one VGS above VSS. DET is then 0.67 V to 0.72 V over the corners, and it does
 not follow the supply (a 20 mV step moves it by about 1 mV). A constant-gm current would have
 grown with temperature and taken DET down to about 0.5 V at 70 C and 1.62 V, where the
 comparator's tail has no headroom.
@@ -51,23 +51,28 @@ The input pair is nfet_01v8_lvt, W/L = 20/1.25, in weak inversion. Each side of 
 has a PMOS diode (W/L = 24/1) and a cross-coupled PMOS driven from the other side. The trip points
 follow from the ratios of those devices: VF = -nUT ln(M4/M3) and VR = nUT ln(M5/M6). M4 is 0.57
 times its diode and M5 is 2.45 times, so VF is near 26 mV and VR near 40 mV at tt, both positive.
-HYS0 and HYS1 switch in 2% and 4% more of M5, so the code moves VR only and never lowers VF.
+HYS0 and HYS1 switch in 2% and 4% more of M5, so the code moves VR only and leaves VF in place.
 The second stage copies the two diode currents into an NMOS mirror. OUT is the NOR of the
 single-ended node and the inverse of RELEASE, so OUT stays low until RELEASE.
 
-| code (HYS1 HYS0) | VF at tt | VR at tt |
-|---|---|---|
-| 00 | 26 mV | 37 mV |
-| 01 (default) | 26 mV | 40 mV |
-| 10 | 26 mV | 41 mV |
-| 11 | 26 mV | 43 mV |
+| code (HYS1 HYS0) | VF at tt | VR at tt | VF, VR at ss_cold | VF, VR at ff_hot |
+|---|---|---|---|---|
+| 00 | 26.3 mV | 37.4 mV | 22.7, 32.5 mV | 30.2, 42.6 mV |
+| 01 (default) | 26.4 mV | 39.6 mV | 22.9, 34.6 mV | 30.3, 45.0 mV |
+| 10 | 26.5 mV | 40.1 mV | 22.9, 35.1 mV | 30.4, 45.6 mV |
+| 11 | 26.6 mV | 42.2 mV | 23.1, 37.1 mV | 30.5, 47.9 mV |
+
+These come from the trip bench in `signoff run signoff/hazewake.toml` (schematic). The trip points
+move little with the input common mode: from 0.6 to 0.85 V they shift by under 1 mV (bench
+commonmode).
 
 ## Supply steps
 
 TANK hangs from VDDA through the 8 nH part, so a step on VDDA also reaches MD's gate through Cc.
 Two things keep the resulting dip of DET small: the gate resistor RG is only 4 kohm (4.4 ns with
 Cc), and the bias replica's 1/gm is low enough that Cc*dV/dt barely moves NB_DET. A 20 mV step in
-100 ns dips DET by about 15 mV at tt, well short of VR.
+100 ns lifts REF - DET to 13.8 mV at tt, 17.4 mV at ss_cold and 9.8 mV at ff_hot (quiet bench),
+and to 18.1 mV in the worst of 30 mismatch samples, against a VR of 34 mV or more.
 
 ## Sequencer
 

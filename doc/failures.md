@@ -15,14 +15,20 @@ schematic, in `signoff sim` runs of the bench named.
   through Cc (TANK follows VDDA) and bled off through a 20 kohm RG, 4 mV on the gate for 100 ns,
   and 17 times that on DET. RG went to 4 kohm (RF gain 17.3 to 16.3 dB at tt). What remained,
   Cc*dV/dt into the replica's 1/gm, was cut by making the replica a full 1:1 copy of the
-  detector (40 uA in place of 10 uA). The peak is now 24.6, 17.3 and 9.7 mV at tt, ss_cold and
-  ff_hot before that last change, 14.5 mV at tt after it.
+  detector (40 uA in place of 10 uA). The peak is now 13.8, 17.4 and 9.8 mV at tt, ss_cold and
+  ff_hot.
 - **DET spread 35 mV (one sigma) in mismatch (trip, 30 samples).** The bias replica was one MD
   finger against four. The 1:1 replica above halves the area term; the comparator's trip points
   hold from 0.6 to 0.85 V of common mode (bench commonmode), which covers the spread.
 - **Zero error read -0.72 mV where the block bench gave 0.001 mV (quiet).** On the quiet bench's
   10 ns grid, REF at the 50% point of ZERO already held part of the switch's injection.
   The measurement now reads REF 20 ns before ZERO falls; a test plants the injection on the edge.
+
+- **DET drops only 55 mV at ss_cold under a -30 dBm burst (wake), against 100 mV planned.** The
+  RF gain falls from 16.3 dB at tt to 11.8 dB at ss_cold. M1's gm falls by 2 dB there, because
+  M1 (L = 0.15) does not track the constant-gm core (L = 2), and the tank peaks at 1.80 GHz with
+  the MIM at its high corner. Detection still works, with VR at 34.6 mV. The row det_burst stays
+  open in signoff/pending; no attempt at a fix has been made yet.
 
 ## Comparator
 
