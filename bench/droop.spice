@@ -23,12 +23,12 @@ XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 .control
 run
 meas tran det_idle avg v(det) from=1.5u to=2u
-meas tran det_burst avg v(det) from=3.5u to=4u
+meas tran det_pulled avg v(det) from=3.5u to=4u
 meas tran ref_start find v(ref) at=4u
 meas tran ref_end find v(ref) at=204u
 let droop_mv = abs(ref_end - ref_start)*1000
-let det_burst_mv = (det_idle - det_burst)*1000
+let det_pull_mv = (det_idle - det_pulled)*1000
 echo "droop_mv = $&droop_mv"
-echo "det_burst_mv = $&det_burst_mv"
+echo "det_pull_mv = $&det_pull_mv"
 .endc
 .end

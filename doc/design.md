@@ -5,8 +5,9 @@ in a square-law detector, and compares DET with REF, a copy of DET's idle level 
 sequence samples onto a 2 pF capacitor. The comparator's two trip points both lie on the positive
 side of REF - DET, so an idle input keeps OUT low and a burst raises it. Sizes come from the gm/ID
 tables that `make gmid` builds (build/gmid/*.csv); each device's comment gives its operating point.
-Figures below are from the schematic, in `signoff sim` runs of the bench named, unless the README
-gives them from the whole run.
+Figures below are from the schematic: from the whole run that the README names, or from
+`signoff sim` of the bench named. The comparator's current and the supply sensitivity of DET come
+from a DC operating point and a scratch supply-step deck at tt that no committed bench repeats.
 
 ## Operating points at tt (1.8 V, 27 C)
 
@@ -26,7 +27,7 @@ MD's current is not constant-gm. The bias holds a full copy of the detector: a P
 RL, four MD fingers and a footer, from VDDA to VSS, with the fingers diode-connected. Its current
 is (VDDA - VGS)/RL, and MD mirrors it 1:1 into its own RL, so the drop across RL is VDDA - VGS and
 DET sits at exactly one VGS above VSS. DET is then 0.67 V to 0.72 V over the corners, and it does
-not follow the supply (a 20 mV step moves it by about 1 mV). A constant-gm current would have
+not follow the supply (a 20 mV step moved it by 1.1 mV in the scratch deck at tt). A constant-gm current would have
 grown with temperature and taken DET down to about 0.5 V at 70 C and 1.62 V, where the
 comparator's tail has no headroom.
 
