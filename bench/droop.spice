@@ -13,9 +13,7 @@ VPULL pullx 0 pwl(0 {vdd/2} 2u {vdd/2} 2.1u 0)
 XPULL pullx det 0 sky130_fd_pr__res_high_po W=1 L=332
 
 XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
-XENV vdda 0 vdda det nbdet en hzw_envdet
-XREF vdda 0 det ref zero en hzw_refhold
-XCMP vdda 0 ref det out nbcmp en rel vdda 0 hzw_comp
+XCORE vdda 0 vdda nbdet nbcmp en zero rel vdda 0 out det ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 .save v(ref) v(det) v(out) v(vdda)

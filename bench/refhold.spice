@@ -1,6 +1,8 @@
 refhold: zeroing error and injection over the DET window, from both ends of REF
 * DET comes from the real detector and is pulled over its window through 108 kohm of poly.
-* The run starts at the instant of wake with REF preset, so the sleep pull-down gets no time to help.
+* The operating point is the sleep state with REF and DET held at their presets, and EN rises 10 ns
+* later, so the sleep pull-down gets no time to help. A start with uic instead left the comparator's
+* first stage at 0 V against REF at VDDA, which no sleep state gives.
 .param vshift = 0
 .param ref0 = 0
 
@@ -15,14 +17,12 @@ VSHIFT shiftx 0 {vshift}
 XSHIFT shiftx det 0 sky130_fd_pr__res_high_po W=1 L=332
 
 XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
-XENV vdda 0 vdda det nbdet en hzw_envdet
-XREF vdda 0 det ref zero en hzw_refhold
-XCMP vdda 0 ref det out nbcmp en rel vdda 0 hzw_comp
+XCORE vdda 0 vdda nbdet nbcmp en zero rel vdda 0 out det ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 .ic v(det)={vdd} v(ref)={ref0}
 .save v(ref) v(det) v(vdda)
-.tran 2n 3u 0 5n uic
+.tran 2n 3u 0 5n
 .control
 let supply = @vdda[dc]
 foreach shift 0 0.5 0.75

@@ -11,7 +11,7 @@ Rs src rfin 50
 
 Xbias vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 Xrf vdda_rf 0 rfin tank nb_rf nb_cas en hzw_rf
-Xdet vdda 0 tank det nb_det en hzw_envdet
+Xcore vdda 0 tank nb_det nb_cmp en 0 0 vdda 0 out det ref hzw_core
 
 * estimated wiring of TANK between the stage and the detector
 Cwire tank 0 20f
@@ -21,7 +21,7 @@ Cwire tank 0 20f
 * far longer than its period, carry through the whole run.
 .ic v(tank)={vdd}
 
-.save i(vrf) xrf.g xdet.g
+.save i(vrf) xrf.g xcore.xenv.g
 .control
 option method=gear
 
@@ -34,7 +34,7 @@ echo "irf_ua = $&irf_ua"
 * gain around 1.9 GHz, 1 MHz steps; peak and -3 dB edges are read off the grid
 ac lin 2001 1.0g 3.0g
 let f = real(frequency)
-let gain = db(v(xdet.g)/v(xrf.g))
+let gain = db(v(xcore.xenv.g)/v(xrf.g))
 meas ac gain_db find gain at=1.9g
 let peak = vecmax(gain)
 let f_peak_ghz = vecmax(f*(gain ge peak))/1e9

@@ -16,9 +16,7 @@ VH0 h0 0 {h0}
 VH1 h1 0 {h1}
 
 XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
-XENV vdda 0 vdda det nbdet en hzw_envdet
-XREF vdda 0 det ref zero en hzw_refhold
-XCMP vdda 0 ref det out nbcmp en rel h0 h1 hzw_comp
+XCORE vdda 0 vdda nbdet nbcmp en zero rel h0 h1 out det ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 * ramp of (REF - DET): up to +60 mV, down to -60 mV, back, at about 1 mV/us

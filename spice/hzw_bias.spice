@@ -40,32 +40,44 @@ XMP3 NB_CMP PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.
 XMDC NB_CMP NB_CMP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCC NB_CMP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NB_RF: two units into one finger of M1 (10 uA/um, gm/ID 13.7) and two fingers of its footer.
-* The replica's VDS is its VGS, 0.27 V above M1's, so M1 carries 43x rather than 53x.
+* NB_RF: two units into two fingers of M1 (5 uA/um, gm/ID 15) under one finger of M2
+* The replica's cascode gives it M1's VDS at every corner, so M1 carries 45 times the replica
+* and its gm follows the replica's. A plain diode sat 0.27 V above M1's VDS, and M1's current
+* fell 36% from tt to ss_cold.
 XMP4A NB_RF PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP4B NB_RF PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDR NB_RF NB_RF RFS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKR NB_RF NB_CAS RC VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDRA RC NB_RF RFS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDRB RC NB_RF RFS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* start-up clamp: until NB_CAS is up the cascode is off and NB_RF would rise 56% above its
+* final value. XMQ closes the diode around the replica then, and is off (VGS 0.2 V) once it runs.
+XMQ NB_RF NB_RF RC VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFR RFS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XMCR NB_RF ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NB_CAS: one unit through M2's density (10 uA/um, gm/ID 13.4) over a triode device, which
-* leaves M1 a VDS of 0.5 V at tt and 0.4 V at ss_cold
-XMP5 NB_CAS PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDK NB_CAS NB_CAS CASS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTK CASS NB_CAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* NB_CAS: two units through one finger of M2 (10 uA/um, gm/ID 13) over a triode device, which
+* leaves M1 a VDS of 0.5 V at tt and 0.4 V at ss_cold. Two units, so that NB_CAS (1 pF of RF
+* ground) comes up with NB_RF at wake.
+XMP5A NB_CAS PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP5B NB_CAS PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDK NB_CAS NB_CAS CASS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTKA CASS NB_CAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTKB CASS NB_CAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMCK NB_CAS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NB_DET: (VDDA - VGS)/RL, about 40 uA at tt, not constant-gm.
-* The branch is a full copy of the detector (header, RL, four MD fingers, footer), so the detector's
-* drop equals VDDA - VGS and DET sits at one VGS whatever the supply and temperature. A 1:1 copy
-* keeps the diode's 1/gm low: a supply step that Cc couples into MD's gate then moves DET by only
-* Cc*dV/dt*RL, 5 mV for 20 mV in 100 ns.
+* NB_DET: (VDDA - VGS)/RL, about 40 uA at tt, not constant-gm
+* The branch is a full copy of the detector (header, RL, four MD fingers, footer, and MD's gate
+* network RG and Cc, here from VDDA), so DET sits at one VGS whatever the supply and temperature.
+* A VDDA step lifts both gates alike through their Cc; the current that the two Cc push into
+* NB_DET is matched by CV on DET, so REF - DET moves by under 1 mV for 20 mV in 100 ns.
 XMHD DH ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRD DH NB_DET VSS sky130_fd_pr__res_high_po W=1 L=83
-XMDD1 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDD2 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDD3 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDD4 NB_DET NB_DET DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD1 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD2 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD3 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD4 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRGR NB_DET GR VSS sky130_fd_pr__res_high_po W=0.69 L=7.4
+XCCR VDDA GR sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 XMFD DS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCD NB_DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hzw_bias

@@ -1,35 +1,99 @@
 * hzw_comp: two-stage comparator with cross-coupled loads
 .subckt hzw_comp VDDA VSS INP INN OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1
 
-* tail, one bias unit (8.7 uA at tt, gm/ID 10), and footer
+* tail, one bias unit (8.7 uA at tt), and footer
 XMT TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTF FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair: lvt for headroom at ss_cold, 25 um2 each for offset, weak inversion (gm/ID 22)
-XM1 A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input pair, 80 um2 a side in eight fingers: lvt for headroom at ss_cold, gm/ID 24
+* (0.07 uA/um), so the trip points are set by the load ratios below
+XM1A A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1B A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1C A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1D A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1E A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1F A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1G A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1H A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2A B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2B B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2C B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2D B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2E B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2F B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2G B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2H B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* first-stage loads, 24 um2 diodes at gm/ID 16
-* Trip points, both on the REF side of zero: VF = -nUT ln(M4/M3) and VR = nUT ln(M5/M6), so
-* M4 = 0.57 M3 puts VF near 26 mV and M5 = 2.45 M6 puts VR near 38 mV at tt.
-XM3 A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM6 B B VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM4 B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=13.7 L=1 ad=3.973 as=3.973 pd=27.98 ps=27.98
-XM5 A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=58.7 L=1 ad=17.023 as=17.023 pd=117.98 ps=117.98
+* kickback neutralisation
+* When the first stage flips, A and B swing about 0.6 V in opposite directions, and the pair's
+* gate-drain overlap would move the held REF by 7 mV. Five fingers from each input to the far
+* drain, source tied to drain, carry the opposite charge and leave about 1 mV.
+XMX1A B INP B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX1B B INP B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX1C B INP B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX1D B INP B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX1E B INP B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX2A A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX2B A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX2C A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX2D A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX2E A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* hysteresis code: HYS0 and HYS1 add 2% and 4% to M5, about 1.5 and 3 mV on VR
-XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMS0 H0 HYS0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMH1 A B H1 VDDA sky130_fd_pr__pfet_01v8 W=2.4 L=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMS1 H1 HYS1B VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.4 L=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* first-stage loads: one unit of W/L = 12/2 (24 um2), each its own instance for mismatch,
+* weak inversion near the trip (gm/ID 17)
+* VF follows M4/M3 and VR follows M5/M6, both positive in (REF - DET). The fixed trim beside
+
+XM3A A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3B A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3C A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3D A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3E A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3F A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3G A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3H A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3I A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4A B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4B B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4C B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4D B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6A B B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6B B B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6C B B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6D B B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5A A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5B A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5C A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5D A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5E A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5F A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5G A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5H A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5I A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5J A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5K A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* hysteresis code: HYS0 switches in one trim beside M5 and HYS1 two, so VR steps evenly
+* by about 1 mV a code and VF stays put
+XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS0 H0 HYS0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1 H1 HYS1B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIH0N HYS0B HYS0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIH0P HYS0B HYS0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIH1N HYS1B HYS1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIH1P HYS1B HYS1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* second stage: copies of the diodes into an NMOS mirror, single-ended at C
-XM7 D A VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM8 C B VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* first stage held in its low state until RELEASE
+* While RELEASE is low, A is held at VDDA, so B carries the pair's current and the latch sits where
+* an idle input leaves it. A zero that starts with REF far above DET then ends with no flip, and no
+* kickback lands on REF after the switch has opened.
+XMR A RELEASE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage: one load unit on each side into an NMOS mirror, single-ended at C
+XM7 D A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM8 C B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM9 D D VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM10 C D VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -2,9 +2,9 @@
 .subckt hzw_envdet VDDA VSS TANK DET NB_DET BIAS_EN
 
 * input coupling and gate bias
-* Cc is about 10x MD's gate. TANK follows VDDA, so a supply step reaches the gate through Cc and
-* leaves through RG. RG*Cc of 4.4 ns keeps a 20 mV step in 100 ns under 1 mV on the gate.
-XCC TANK G sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* Cc, 0.5 pF, is 15 times MD's gate (33 fF). RG stays at 4 kohm because its noise reaches DET
+* multiplied by gm*RL, and a low RG keeps the gate's band wide against DET's.
+XCC TANK G sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 XRG NB_DET G VSS sky130_fd_pr__res_high_po W=0.69 L=7.4
 
 * The carrier that RG lets through would be rectified by the bias replica and cancel MD's own.
@@ -24,6 +24,9 @@ XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * RL and its header copy the bias replica, so I*RL = VDDA - VGS(replica). The header is always on.
 XMH H VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=83
-* CL, 0.2 pF: 5 ns with RL, and the 3.8 GHz ripple down to a few mV
-XCL DET VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* CV, 1 pF from VDDA, is DET's filter: a VDDA step pushes Cc + CCR (bias) worth of current into
+* NB_DET, which MD copies, and CV pushes the same into DET. 27 ns with RL in hold, and 84 ns with
+* the hold capacitor while ZERO is high.
+XCV DET VDDA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 .ends hzw_envdet

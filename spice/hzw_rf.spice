@@ -4,14 +4,14 @@
 * 50 ohm termination, head resistance included
 XRT RFIN VSS VSS sky130_fd_pr__res_high_po W=20 L=1.78
 
-* Cin 0.98 pF, 13x M1's gate (75 fF); RG 20 kohm, about 25 ns with Cin at wake
-XCIN RFIN G sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* Cin 1.6 pF, 9x M1's gate; RG 20 kohm, about 35 ns with Cin at wake
+XCIN RFIN G sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XRG NB_RF G VSS sky130_fd_pr__res_high_po W=0.69 L=42
 
-* M1: 53 fingers of the NB_RF replica, 0.86 mA at 8.1 uA/um, gm/ID 14.3, gm 12.3 mS at tt.
-* L = 0.15 for fT, about 25 GHz here. M2 shares the finger, at gm/ID 15.
-XM1 D1 G S1 VSS sky130_fd_pr__nfet_01v8 W=106 L=0.15 nf=53 ad=15.66 as=15.66 pd=16.82 ps=16.82
-XM2 TANK NB_CAS D1 VSS sky130_fd_pr__nfet_01v8 W=106 L=0.15 nf=53 ad=15.66 as=15.66 pd=16.82 ps=16.82
+* M1: 90 fingers of the NB_RF replica at 5 uA/um, gm/ID 15, 0.95 mA and 15 mS at tt.
+* L = 0.15 for fT, about 18 GHz here. M2, 45 fingers, runs at twice the density, as in the replica.
+XM1 D1 G S1 VSS sky130_fd_pr__nfet_01v8 W=180 L=0.15 nf=90 ad=26.1 as=26.1 pd=27.3 ps=27.3
+XM2 TANK NB_CAS D1 VSS sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=45 ad=13.05 as=13.05 pd=13.8 ps=13.8
 
 * RF ground for M2's gate
 XCK NB_CAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -24,6 +24,7 @@ XCS S1 VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 LT VDDA TL 8n
 RT TL TANK 11.9
 
-* 0.74 pF resonates at 1.9 GHz at tt with M2's drain, the detector's input and 20 fF of wiring
-XCT TANK VDDA sky130_fd_pr__cap_mim_m3_1 W=19.15 L=19.15
+* 0.70 pF with M2's drain, the detector's input and 20 fF of wiring peaks at 1.94 GHz at tt,
+* 1.84 GHz at ss_cold (MIM high) and 2.06 GHz at ff_hot (MIM low), centred on the worse two
+XCT TANK VDDA sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45
 .ends hzw_rf

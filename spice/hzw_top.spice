@@ -1,17 +1,14 @@
-* hzw_top: the analog top, five leaves and the estimated wire loads between them
+* hzw_top: the analog top, the bias, the RF stage and the drawn core, with the wire loads between them
 .subckt hzw_top VDDA VSS RFIN BIAS_EN ZERO RELEASE HYS0 HYS1 OUT
 XBIAS VDDA VSS BIAS_EN NB_RF NB_CAS NB_DET NB_CMP hzw_bias
 XRF VDDA VSS RFIN TANK NB_RF NB_CAS BIAS_EN hzw_rf
-XENV VDDA VSS TANK DET NB_DET BIAS_EN hzw_envdet
-XREF VDDA VSS DET REF ZERO BIAS_EN hzw_refhold
-XCMP VDDA VSS REF DET OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1 hzw_comp
+XCORE VDDA VSS TANK NB_DET NB_CMP BIAS_EN ZERO RELEASE HYS0 HYS1 OUT DET REF hzw_core
 
 * estimated wire loads (0.1 fF/um on metal 2 and 3 over the floorplan's lengths)
-* TANK runs 150 um from the RF stage to the detector; the tank's tuning takes it in
+* TANK runs 150 um from the RF stage to the core; the tank's tuning takes it in. DET and REF lie
+* inside the drawn core, whose extraction carries their wiring.
 CW_TANK TANK VSS 20f
 CW_RFIN RFIN VSS 10f
-CW_DET DET VSS 8f
-CW_REF REF VSS 8f
 CW_NB_RF NB_RF VSS 10f
 CW_NB_CAS NB_CAS VSS 10f
 CW_NB_DET NB_DET VSS 20f

@@ -1,0 +1,95 @@
+strong: a -10 dBm burst from a close neighbour, one pulse and the RF stage's device voltages
+.param pin_dbm = -10
+
+.include spice/hzw_core.spice
+
+VDDA vdda 0 {vdd}
+
+* wake window through 1 kohm
+VEN enx 0 pwl(0 0 50n 0 52n {vdd})
+REN enx bias_en 1k
+VZERO zx 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)
+RZERO zx zero 1k
+VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
+RREL rx release 1k
+
+* burst from 50 ohm, 1.5 to 3.5 us at the envelope's 50% points, 100 ns edges (10-90%)
+VENV env 0 pwl(0 0 1.4375u 0 1.5625u 1 3.4375u 1 3.5625u 0)
+VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
+BRF rfx 0 V = v(env)*v(carrier)
+RSRC rfx rfin 50
+
+XBIAS vdda 0 bias_en nb_rf nb_cas nb_det nb_cmp hzw_bias
+XRF vdda 0 rfin tank nb_rf nb_cas bias_en hzw_rf
+XCORE vdda 0 tank nb_det nb_cmp bias_en zero release vdda 0 out det ref hzw_core
+XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
+
+* estimated wiring outside the core
+CW_TANK tank 0 20f
+CW_RFIN rfin 0 10f
+CW_NB_RF nb_rf 0 10f
+CW_NB_CAS nb_cas 0 10f
+CW_NB_DET nb_det 0 20f
+CW_NB_CMP nb_cmp 0 15f
+CW_BIAS_EN bias_en 0 30f
+CW_ZERO zero 0 10f
+CW_RELEASE release 0 10f
+CW_OUT out 0 10f
+
+.save v(vdda) v(env) v(out) v(tank) v(nb_cas) v(bias_en) v(xrf.g) v(xrf.d1) v(xrf.s1)
+
+* At the default trtol of 7 the carrier gets 8 steps a cycle, and trapezoidal integration then
+* detunes the Q 8 tank: TANK's peak came out 0.15 V high at ff_hot. With trtol = 1 it gets about 20,
+* and against a run at 10 ps steps TANK reads 20 mV high and the delays agree within 2 ns.
+.option trtol=1
+.tran 10p 4.6u 0 10n
+.control
+run
+let vhalf = v(vdda)[0]/2
+
+* OUT's rises, glitches included
+let high = v(out) gt vhalf
+let steps = length(high)
+let rises = high[1,steps - 1]*(1 - high[0,steps - 2])
+let pulses = mean(rises)*(steps - 1)
+echo "pulses = $&pulses"
+
+* delays from the envelope's 50% points
+meas tran t_start when v(env)=0.5 rise=1
+meas tran t_end when v(env)=0.5 fall=1
+meas tran t_rise when v(out)=vhalf rise=1
+meas tran t_fall when v(out)=vhalf fall=last
+let rise_us = (t_rise - t_start)*1e6
+let fall_us = (t_fall - t_end)*1e6
+echo "rise_us = $&rise_us"
+echo "fall_us = $&fall_us"
+
+* terminal voltages: M1 (D1 G S1), M2 (TANK NB_CAS D1), footer MF (S1 BIAS_EN VSS)
+let m1_vds = v(xrf.d1) - v(xrf.s1)
+let m1_vgs = v(xrf.g) - v(xrf.s1)
+let m1_vdg = v(xrf.d1) - v(xrf.g)
+let m2_vds = v(tank) - v(xrf.d1)
+let m2_vgs = v(nb_cas) - v(xrf.d1)
+let m2_vdg = v(tank) - v(nb_cas)
+let mf_vds = v(xrf.s1)
+let mf_vgs = v(bias_en) - v(xrf.s1)
+let mf_vdg = v(xrf.s1) - v(bias_en)
+
+* largest over the run, and over the burst and the microsecond after it
+let burst = (time ge t_start - 0.1e-6)*(time le t_end + 1e-6)
+let stress = vector(9)
+let burst_stress = vector(9)
+let index = 0
+foreach name m1_vds m1_vgs m1_vdg m2_vds m2_vgs m2_vdg mf_vds mf_vgs mf_vdg
+  let {$name}_max = vecmax(abs({$name}))
+  let stress[index] = {$name}_max
+  let burst_stress[index] = vecmax(abs({$name})*burst)
+  print {$name}_max
+  let index = index + 1
+end
+let rf_vmax = vecmax(stress)
+let rf_burst_vmax = vecmax(burst_stress)
+let tank_max_v = vecmax(v(tank))
+print rf_vmax rf_burst_vmax tank_max_v
+.endc
+.end
