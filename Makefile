@@ -37,8 +37,8 @@ $(BUILD)/gds/hzw_core.gds: layout/hzw_core.py | setup
 
 # main run: the wake bench at typical, and a plot of its waveforms
 wake: setup rtl layout
-	signoff sim signoff/hazewake.toml wake --corner tt --samples 0 --out $(BUILD)/wake
-	$(PY) tools/plot_wake.py $(BUILD)/wake/spec/wake/tt/wake.txt $(BUILD)/wake/wake_tt.png
+	signoff sim signoff/hazewake.toml wake --corner tt --samples 0 --at pin_dbm=-30 --out $(BUILD)/wake
+	$(PY) tools/plot_wake.py $(BUILD)/wake/spec/wake/tt_pin_dbm_-30.0/wake.txt $(BUILD)/wake/wake_tt.png
 
 # tests: the project's own, then signoff on every configuration, then the open items
 test: setup all unit signoff
@@ -60,6 +60,7 @@ SENSITIVITY_LEVELS ?= -30,-33,-36
 MISMATCH_CORNERS ?= tt,ss_cold
 MISMATCH_SAMPLES ?= 300
 CROSSING_BENCHES := bias rfgain refhold trip
+RECORD_VIEWS := the drawn core extracted, with the bias and the RF stage as schematics
 
 records: crossings sensitivity mismatch300
 
@@ -72,7 +73,7 @@ crossings: setup rtl layout
 	    --out $(RECORDS_BUILD)/crossings/wake -j $(RECORDS_JOBS) || test $$? -eq 1; }
 	$(PY) tools/records.py crossings --config records/crossings.toml --benches $(CROSSING_BENCHES) wake \
 	    --values $(RECORDS_BUILD)/crossings/blocks/spec/values.csv $(RECORDS_BUILD)/crossings/wake/spec/values.csv \
-	    --command "make crossings" --out records/crossings.md
+	    --command "make crossings" --views "$(RECORD_VIEWS)" --out records/crossings.md
 
 sensitivity: setup rtl layout
 	rm -rf $(RECORDS_BUILD)/sensitivity
@@ -80,7 +81,7 @@ sensitivity: setup rtl layout
 	    --at pin_dbm=$(SENSITIVITY_LEVELS) --out $(RECORDS_BUILD)/sensitivity -j $(RECORDS_JOBS) || test $$? -eq 1
 	$(PY) tools/records.py sensitivity --config signoff/hazewake.toml --corners tt,ss_cold,ff_hot \
 	    --levels=$(SENSITIVITY_LEVELS) --values $(RECORDS_BUILD)/sensitivity/spec/values.csv \
-	    --command "make sensitivity" --out records/sensitivity.md
+	    --command "make sensitivity" --views "$(RECORD_VIEWS)" --out records/sensitivity.md
 
 mismatch300: setup layout
 	rm -rf $(RECORDS_BUILD)/mismatch300
@@ -88,7 +89,7 @@ mismatch300: setup layout
 	    --out $(RECORDS_BUILD)/mismatch300 -j $(RECORDS_JOBS) || test $$? -eq 1
 	$(PY) tools/records.py mismatch --config records/mismatch300.toml --corners $(MISMATCH_CORNERS) \
 	    --samples $(MISMATCH_SAMPLES) --values $(RECORDS_BUILD)/mismatch300/spec/values.csv \
-	    --command "make mismatch300" --out records/mismatch300.md
+	    --command "make mismatch300" --views "$(RECORD_VIEWS)" --out records/mismatch300.md
 
 clean:
 	rm -rf $(BUILD)

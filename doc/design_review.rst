@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who saw only the requirement
 Each finding below gives the failing case they worked through, its severity, the fix, and the
 bench, row or test that now covers it. R1 to R11 come from the first round. S1 to S4 come from a
 second reading of the plan, and each was checked by the shortest simulation that could show it.
-All figures are from the schematic.
+B1 to B6 come from a review of the first landing's design as built. Figures name the run that
+made them and whether it was the schematic or the extracted core.
 
 First round
 -----------
@@ -38,20 +39,24 @@ First round
    * - R3
      - The zero phase's pole left out RL with the hold capacitor: REF ends 10 mV high at release.
      - blocker
-     - RL = 27 kohm, CL = 0.2 pF, switch about 4 kohm: 60 ns at tt, under 90 ns at ss_cold.
+     - RL = 27 kohm and a switch of about 4 kohm. Since B1, DET's filter is CV (1 pF from VDDA), so
+       RL (CV + CH + the pair's input) is about 90 ns at tt and up to 120 ns at ss, 1.62 V, 70 C,
+       at or over the 90 ns of the plan. From REF at VSS, as every wake starts, the zero error
+       stays under 0.1 mV at every corner; from REF held at VDDA it is 0.26 mV at ss_cold.
+       The crossings are in ``records/crossings.md``.
      - Rows ``refhold_zero_error``, ``wake_zero_error`` and ``quiet_zero_error``.
    * - R4
      - The offset budget left out the loads: 4.5 sigma plus the other errors exceeded VF.
      - major
-     - Input pair 25 um2 each, loads 24 um2 each; VF near 26 mV at tt.
-     - Bench ``trip`` with 30 mismatch samples at tt: rows ``trip_fall_mismatch``,
-       ``trip_rise_mismatch`` and ``trip_window_mismatch`` (3 sigma). The 300-sample make target
-       is still to be run (``signoff/pending``).
+     - Superseded by B2: input pair 80 um2 each, loads built from a 24 um2 unit.
+     - Bench ``trip`` with 30 mismatch samples at tt and ss_cold: rows ``trip_fall_mismatch``,
+       ``trip_rise_mismatch`` and ``trip_window_mismatch`` (3 sigma). 300 samples at both corners
+       in ``records/mismatch300.md`` (``make mismatch300``).
    * - R5
      - No row measured the trip points, and the other HYS codes were never simulated.
      - major
-     - The hysteresis code adds width to the cross-coupled device that sets VR only, so VF does
-       not move with the code.
+     - The hysteresis code switches one or two trims beside the cross-coupled device that sets VR
+       only, so VR steps evenly (0.9, 0.8 and 0.8 mV at tt) and VF does not move with the code.
      - Bench ``trip`` for every code: rows ``trip_fall``, ``trip_rise`` and ``trip_window``.
    * - R6
      - ``enable_to_valid`` read VALID, which the counter raises whatever the analog does.
@@ -70,8 +75,11 @@ First round
    * - R8
      - The RF gain corner budget left 0.65 dB of margin to the row at ss_cold.
      - major
-     - 16.3 dB at tt, 0.86 mA in M1.
-     - Bench ``rfgain`` at every corner, row ``rf_gain``. The crossings run is still to be done.
+     - 16.3 dB at tt, 0.86 mA in M1 at first. Since the detector's signal was raised (see
+       ``det_burst`` in ``doc/failures.md``), M1 draws 0.95 mA at 5 uA/um, its replica is cascoded
+       like M1, and the tank is centred between the MIM corners.
+     - Bench ``rfgain`` at every corner, row ``rf_gain``, and at the crossings of the ranges
+       (``records/crossings.md``).
    * - R9
      - Four VDDA gates at the budget of one would exceed the sleep limit at ff_hot.
      - major
@@ -80,19 +88,19 @@ First round
    * - R10
      - The -36 dBm stretch row was out of reach by construction.
      - minor
-     - Not reached yet. DET drops 122 mV at tt at -30 dBm (55 mV at ss_cold), and 31 mV at
-       -36 dBm, below VR, so the stretch row is still missed; the open row ``det_burst`` tracks the
-       detector's signal.
+     - Not reached. DET drops 165 mV at tt at -30 dBm, and 43 mV at -36 dBm, about VR, so the
+       stretch row is still missed. Row ``det_burst`` holds the -30 dBm drop to 100 mV at every
+       corner; ``records/sensitivity.md`` gives the lowest level detected at each corner.
      - Stretch row ``detect_m36_stretch`` (printed, gates nothing).
    * - R11
      - A 20 mV supply step moved REF - DET by 20 mV, because REF sat on a capacitor to VSS while DET
        followed VDDA.
      - major
-     - Superseded by S1: DET no longer follows VDDA, so the hold capacitor returns to VSS. A step
-       couples through the detector's Cc into MD's gate; RG (4 kohm) and a 1:1 bias replica keep
-       the resulting rise of REF - DET to 13.8 mV at tt and 17.4 mV at ss_cold.
+     - Superseded by S1 and B1: DET no longer follows VDDA, so the hold capacitor returns to VSS,
+       and a step now moves both sides of the comparator alike.
      - Bench ``quiet`` (20 mV in 100 ns on VDDA) at every corner and in mismatch:
-       rows ``no_false_edge`` and ``no_false_edge_mismatch``; it prints the largest REF - DET.
+       rows ``no_false_edge``, ``no_false_edge_mismatch``, ``supply_step`` and
+       ``supply_step_mismatch``.
 
 Second reading
 --------------
@@ -140,5 +148,82 @@ Second reading
      - major
      - EN and RST_N together clear every flop of hzw_seq asynchronously, so every output falls
        within a nanosecond of EN without a clock edge, and the next EN runs the whole sequence.
-     - The sequencer's self-checking bench with a stopped-clock case is not built yet; it is
-       listed in ``signoff/pending``.
+     - Row ``sleep_without_clock`` (quiet bench: CLK stops, then EN falls). The sequencer's
+       self-checking bench with a stopped-clock case is not built yet; it is listed in
+       ``signoff/pending``.
+
+Review of the design as built
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A 20 mV step on VDDA reached MD's gate through Cc (TANK hangs from VDDA) but not the
+       replica's, and lifted REF - DET by 13.8, 17.4 and 9.8 mV at tt, ss_cold and ff_hot
+       (quiet), against a VR of about 35 mV at ss_cold. The netlist's comment claimed 5 mV.
+     - major
+     - The replica's gate has a copy of MD's network (RG, and Cc from VDDA), so both gates move
+       alike. The current that the two Cc push into NB_DET is copied onto DET by MD, so DET's
+       filter is CV, 1 pF from VDDA, which pushes the same current into DET. Cc went to 0.5 pF.
+       Quiet bench, schematic: 0.9, 0.9 and 0.6 mV. The replica's loop settles from a 1 uA step
+       on NB_DET with 1.1% overshoot (bias bench).
+     - Rows ``supply_step`` and ``supply_step_mismatch`` (quiet's greatest REF - DET, 5 mV, every
+       corner, 10 samples at each), and ``det_loop_settling`` (bias bench, 5%).
+   * - B2
+     - The offset budget used nfet_01v8's matching constant for the lvt pair (5.46 mV um in the
+       kit), M4 was 13.7 um2, and the code steps were uneven (2.2, 0.5 and 2.1 mV). 30 samples
+       at tt gave a 3-sigma window of 8.6 mV against 8.
+     - major
+     - Pair 80 um2 a side (eight 8/1.25 fingers), loads all built from one 12/2 unit (24 um2):
+       M3 nine units, M4 four, M6 four, M5 eleven. Sigma from the kit's constants: 1.0 mV on VF
+       and 0.9 mV on VR (the netlist's comments carry the budget). Five fingers from each input to
+       the far drain cancel the larger pair's kickback (21 mV to 1.2 mV). The code switches one
+       or two trims of one size: VR steps 0.9, 0.8 and 0.8 mV at tt.
+     - Rows ``trip_fall_mismatch``, ``trip_rise_mismatch`` and ``trip_window_mismatch`` at tt and
+       ss_cold (30 samples, 3 sigma); 300 samples at both in ``records/mismatch300.md``
+       (``make mismatch300``); rows ``trip_fall``, ``trip_rise`` and ``trip_window`` for every
+       code.
+   * - B3
+     - The sleep bench averages 8 to 10 us after EN falls, while M1's source node discharges only
+       through the footer's leakage, so it might read low.
+     - minor
+     - None needed. A run with 600 us of sleep gave 0.27 nA at ff_hot against 3.5 nA in the
+       bench's early window: the bench reads high, not low. That run was made once for the
+       review and is not repeated by a committed bench.
+     - Bench ``sleep``, row ``sleep_current``.
+   * - B4
+     - A -10 dBm burst swings TANK far above VDDA. At ff_hot M2's VDS peaked at 1.85 V, within
+       1.98 V, but nothing guarded the margin.
+     - minor
+     - No change to the circuit. A strong-input bench (RF stage, bias and core, one wake window,
+       -10 dBm from 50 ohm) prints one-pulse, rise, fall, and the largest VDS, VGS and VDG of
+       M1, M2 and the footer. The row reads them through the burst and the microsecond after
+       it. Across sleep and wake, M2's VDG (TANK at VDDA, NB_CAS grounded) and the footer's VGS
+       (BIAS_EN) sit at VDDA by design, and M2's VDG reaches 1.985 V for a moment at ff_hot when
+       NB_CAS dips 5 mV below VSS at wake; the bench prints that too (``rf_vmax``).
+     - Bench ``strong``, rows ``strong_pulse``, ``strong_rise``, ``strong_fall`` and
+       ``strong_rf_stress`` at every corner.
+   * - B5
+     - Noise at DET is near 0.8 mV rms in hold, and part of it is frozen into REF as ZERO ends.
+     - minor
+     - A ``.noise`` bench integrates the noise at DET in hold, at REF with the switch closed (the
+       part that is frozen) and the comparator's input-referred noise, and sums them; it also
+       checks that a poly resistor makes 4kTR of noise. The figure is an estimate: devices are
+       silent in transient. The total is 1.15 to 1.30 mV (extracted core), over 1 mV, mostly
+       flicker noise of MD and its replica; no change is made yet, because a larger MD would take
+       signal that ``det_burst`` can not spare. Listed in ``signoff/pending``.
+     - Bench ``noise``, rows ``noise_total`` (1 mV rms at every corner, open) and ``noise_poly``.
+   * - B6
+     - ``make setup`` installed into the system Python, which a fresh Debian machine refuses.
+     - minor
+     - Python packages go into a virtual environment under build/ (``make setup``), which every
+       Python step and signoff's post scripts use. ``.ci/run`` installs python3-venv where the
+       system Python lacks it.
+     - ``.ci/run`` on a clean clone with an empty HOME.

@@ -25,7 +25,7 @@ XM2G B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16
 XM2H B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * kickback neutralisation
-* When the first stage flips, A and B swing about 0.6 V in opposite directions, and the pair's
+* When the first stage flips, A and B swing about 0.9 V in opposite directions, and the pair's
 * gate-drain overlap would move the held REF by 7 mV. Five fingers from each input to the far
 * drain, source tied to drain, carry the opposite charge and leave about 1 mV.
 XMX1A B INP B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -41,8 +41,10 @@ XMX2E A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.5
 
 * first-stage loads: one unit of W/L = 12/2 (24 um2), each its own instance for mismatch,
 * weak inversion near the trip (gm/ID 17)
-* VF follows M4/M3 and VR follows M5/M6, both positive in (REF - DET). The fixed trim beside
-
+* VF follows M4/M3 and VR follows M5/M6, both positive in (REF - DET): about 28 and 42 mV at tt.
+* Offset, by the kit's constants: the pair gives 0.86 mV (5.46 mV um over 80 um2, both sides).
+* M3 (216 um2) and M4 (96 um2) give 0.40 and 0.60 mV, taken to the input at the gm/ID ratio of
+* 0.7, so sigma(VF) = 1.0 mV. M5 (264 um2) and M6 (96 um2) give sigma(VR) = 0.9 mV.
 XM3A A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3B A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3C A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -26,7 +26,7 @@ XMH H VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps
 XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=83
 
 * CV, 1 pF from VDDA, is DET's filter: a VDDA step pushes Cc + CCR (bias) worth of current into
-* NB_DET, which MD copies, and CV pushes the same into DET. 27 ns with RL in hold, and 84 ns with
-* the hold capacitor while ZERO is high.
+* NB_DET, which MD copies, and CV pushes the same into DET. About 30 ns with RL in hold, and 90 ns
+* with the hold capacitor and the comparator's inputs while ZERO is high.
 XCV DET VDDA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 .ends hzw_envdet

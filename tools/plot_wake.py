@@ -17,7 +17,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves")
     parser.add_argument("png")
-    parser.add_argument("--title", default="hazewake wake bench, tt, -30 dBm (schematic)")
+    parser.add_argument("--title", default="hazewake wake bench, tt, -30 dBm (extracted core)")
     args = parser.parse_args(argv)
 
     waves = read_waves(args.waves, ["en", "zero", "valid", "out", "ref", "det", "env"])

@@ -5,75 +5,136 @@ in a square-law detector, and compares DET with REF, a copy of DET's idle level 
 sequence samples onto a 2 pF capacitor. The comparator's two trip points both lie on the positive
 side of REF - DET, so an idle input keeps OUT low and a burst raises it. Sizes come from the gm/ID
 tables that `make gmid` builds (build/gmid/*.csv); each device's comment gives its operating point.
-Figures below are from the schematic: from the whole run that the README names, or from
-`signoff sim` of the bench named. The comparator's current and the supply sensitivity of DET come
-from a DC operating point and a scratch supply-step deck at tt that no committed bench repeats.
+
+The detector, the sampled reference and the comparator are drawn as one cell, hzw_core
+(`layout/hzw_core.py`). Every figure below names its run. "Extracted" means the drawn core
+extracted by signoff, with the bias and RF stage as schematics; "schematic" means all five
+blocks as netlists. The full run is `signoff run signoff/hazewake.toml` (report in
+build/signoff/hazewake/report.json).
 
 ## Operating points at tt (1.8 V, 27 C)
 
 | block | current | what sets it |
 |---|---|---|
-| hzw_rf | 0.86 mA | M1 is 53 fingers of the NB_RF replica at L = 0.15 (gm 12.3 mS) |
-| hzw_bias | 99 uA | constant-gm unit of 10 uA, its mirror outputs, and the 40 uA detector replica |
-| hzw_envdet | 40 uA | four MD fingers, W/L = 5/0.5, at 2 uA/um (gm/ID 16) |
-| hzw_comp | 9 uA | one bias unit in the tail; the second stage draws current only while OUT is high |
-| hzw_refhold | 0 | switch, dummy and static inverters |
+| hzw_rf | 0.95 mA | M1 is 90 fingers at 5 uA/um (gm/ID 15, gm 15 mS), 45 times its cascoded replica |
+| hzw_bias | 108 uA | constant-gm unit of 10 uA, its mirror outputs, and the 40 uA detector replica |
+| hzw_core | 49 uA | the detector's 40 uA, and one bias unit in the comparator's tail |
 
-The whole macro draws 1.01 mA at tt (wake bench, `iactive_ma`).
+The whole macro draws 1.11 mA at tt (wake bench, `iactive_ma`, extracted), within the
+specification's 1.2 mA.
+
+## RF stage
+
+M1's bias comes from a replica that copies M1 and its cascode: two fingers at NB_RF under one
+finger of M2 at NB_CAS. So the replica sees M1's VDS at every corner, and M1's current follows it.
+The first cut used a plain diode, whose VDS sat 0.27 V above M1's, and M1's current fell 36% from
+tt to ss_cold. With the cascode, M1's gm moves -1.5 dB at ss_cold and +1.9 dB at ff_hot against
+tt. What is left is the constant-gm core's own drift with the poly resistor.
+
+The tank's MIM capacitor moves about 12% between its corners, which moves the tank's peak by 6%.
+We centre the tank between the corners that the locked set pairs with it: the peak is at 1.94 GHz
+at tt, 1.84 GHz at ss_cold (MIM high) and 2.05 GHz at ff_hot (MIM low), extracted. Gain at
+1.9 GHz is 17.3, 14.9 and 16.6 dB (rfgain bench, extracted core as the load).
+
+NB_CAS carries two bias units, so that its 1 pF of RF ground comes up with NB_RF at wake. Until
+it does, a small lvt device closes the replica's diode around the cascode; without both, NB_RF
+overshot by 56% at wake.
 
 ## Detector bias and DET's level
 
 MD's current is not constant-gm. The bias holds a full copy of the detector: a PMOS header, one
-RL, four MD fingers and a footer, from VDDA to VSS, with the fingers diode-connected. Its current
+RL, four MD fingers, a footer, and MD's gate network (RG, and a copy of Cc from VDDA). Its current
 is (VDDA - VGS)/RL, and MD mirrors it 1:1 into its own RL, so the drop across RL is VDDA - VGS and
-DET sits at exactly one VGS above VSS. DET is then 0.67 V to 0.72 V over the corners, and it does
-not follow the supply (a 20 mV step moved it by 1.1 mV in the scratch deck at tt). A constant-gm current would have
-grown with temperature and taken DET down to about 0.5 V at 70 C and 1.62 V, where the
-comparator's tail has no headroom.
+DET sits at one VGS above VSS: 0.68 to 0.72 V over the corners, 0.66 V at 1.62 V and 70 C.
 
-The detector's own header is always on and only matches the bias header, so the two drops cancel.
+A step on VDDA reaches MD's gate through Cc, because TANK hangs from VDDA. The replica's copy of
+the gate network lifts its own gate by the same amount, so both currents move alike. Both Cc
+also push C*dV/dt into NB_DET, which the replica sinks and MD copies, so DET's filter capacitor
+CV (1 pF) sits between DET and VDDA, equal to the two Cc together, and pushes the same current
+into DET. A 20 mV step in 100 ns then moves REF - DET by under 1 mV (quiet bench). The replica's
+loop (diode through RG, gate on Cc) settles from a 1 uA step with about 1% overshoot (bias bench,
+`det_loop_overshoot_pct`).
 
 ## Reference and hold
 
-Because DET does not follow VDDA, the hold capacitor returns to VSS. The switch is
-nfet_01v8_lvt, W/L = 4/1, gated from VDDA through two inverters; a half-size dummy on REF, driven
-in antiphase, takes back half of its channel charge. The remaining injection moves REF down, away
-from the trip, by 0.1 to 1.3 mV. In sleep REF is pulled to VSS (nfet_01v8, L = 2), so every zero
-starts from below DET, where the switch is strongest; hzw_refhold has a BIAS_EN port for this,
-which the plan did not have.
+The hold capacitor returns to VSS, as DET does. The switch is nfet_01v8_lvt, W/L = 4/1, gated
+from VDDA through two inverters; a half-size dummy on REF, driven in antiphase, takes back half
+of its channel charge. The remaining injection moves REF down, away from the trip, by 0.1 to
+0.7 mV. In sleep REF is pulled to VSS, so every zero starts from below DET.
 
-While ZERO is high, DET drives CL and the hold capacitor through RL and the switch:
-27 kohm times 2.2 pF is about 60 ns at tt. Zero lasts 16 clock cycles (1 us), and the residue at
-its end is below 0.02 mV at every corner, from either end of REF (refhold bench).
+While ZERO is high, DET drives CV, the hold capacitor and the comparator's inputs through RL: about
+90 ns at tt. From REF at VSS the zero error stays under 0.1 mV at every corner (wake and quiet
+benches). From REF held at VDDA through sleep, which the design never gives but the refhold bench
+checks, it is 0.26 mV at ss_cold.
 
 ## Comparator
 
-The input pair is nfet_01v8_lvt, W/L = 20/1.25, in weak inversion. Each side of the first stage
-has a PMOS diode (W/L = 24/1) and a cross-coupled PMOS driven from the other side. The trip points
-follow from the ratios of those devices: VF = -nUT ln(M4/M3) and VR = nUT ln(M5/M6). M4 is 0.57
-times its diode and M5 is 2.45 times, so VF is near 26 mV and VR near 40 mV at tt, both positive.
-HYS0 and HYS1 switch in 2% and 4% more of M5, so the code moves VR only and leaves VF in place.
-The second stage copies the two diode currents into an NMOS mirror. OUT is the NOR of the
-single-ended node and the inverse of RELEASE, so OUT stays low until RELEASE.
+The input pair is nfet_01v8_lvt, eight fingers of 8/1.25 a side (80 um2), in common centroid, in
+weak inversion. Each side of the first stage has a PMOS diode and a cross-coupled PMOS driven from
+the other side, all built from one 12/2 unit: M3 (diode on A) nine units, M4 four, M6 (diode on
+B) four and M5 eleven. VF follows M4/M3 and VR follows M5/M6, so both sit on the REF side of zero.
+The hysteresis code switches one (HYS0) or two (HYS1) trims of 1.5/2 beside M5, on top of one that
+is always on, so the code moves VR in even steps and leaves VF in place.
+
+The kit's matching constants (5.46 mV um for nfet_01v8_lvt, 5.86 mV um for pfet_01v8) give a
+sigma of 0.86 mV from the pair, and, with the loads' share at their gm/ID ratio of 0.7, 1.0 mV
+on VF and 0.9 mV on VR. Thirty samples in the trip bench give 1.0 mV on both (schematic).
+
+When the first stage flips, A and B swing about 0.9 V in opposite directions. Through the pair's
+gate-drain capacitance that moved the held REF by 7 mV with this pair, and by 21 mV with a 16
+finger pair that was tried first. Five fingers from each input to the opposite drain, source tied
+to drain, carry the opposite charge and leave about 1 mV. Until RELEASE the first stage is held
+in its low state (a PMOS pulls A to VDDA), so nothing flips, and nothing kicks REF, at the end of
+zero.
+
+Trip points in mV, trip bench, extracted, at the rising trip of each code and the falling trip:
 
 | code (HYS1 HYS0) | VF at tt | VR at tt | VF, VR at ss_cold | VF, VR at ff_hot |
 |---|---|---|---|---|
-| 00 | 26.3 mV | 37.4 mV | 22.7, 32.5 mV | 30.2, 42.6 mV |
-| 01 (default) | 26.4 mV | 39.6 mV | 22.9, 34.6 mV | 30.3, 45.0 mV |
-| 10 | 26.5 mV | 40.1 mV | 22.9, 35.1 mV | 30.4, 45.6 mV |
-| 11 | 26.6 mV | 42.2 mV | 23.1, 37.1 mV | 30.5, 47.9 mV |
+| 00 | 28.5 | 41.4 | 23.6, 37.0 | 33.2, 46.3 |
+| 01 (default) | 28.5 | 42.3 | 23.7, 37.9 | 33.2, 47.2 |
+| 10 | 28.5 | 43.1 | 23.7, 38.7 | 33.2, 48.1 |
+| 11 | 28.6 | 43.9 | 23.8, 39.5 | 33.3, 49.0 |
 
-These come from the trip bench in `signoff run signoff/hazewake.toml` (schematic). The trip points
-move little with the input common mode: from 0.6 to 0.85 V they shift by under 1 mV (bench
-commonmode).
+The steps between codes are 0.9, 0.8 and 0.9 mV at tt. The trip points are those of a 1 mV/us
+ramp: the first stage regenerates slowly near its trip points, so a slower ramp narrows the window
+(at tt, about 10 mV at 0.1 mV/us against 12 at 1 mV/us on the schematic).
 
-## Supply steps
+The comparator is the slowest part of the signal path. With the load units at L = 2 its first
+stage carries about 2 pF on B, and OUT rises 0.4 us and falls 0.6 us after the burst at tt, and
+0.6 and 0.8 us at ss_cold (wake bench, extracted), inside 1 us but with less margin than the
+first cut had.
 
-TANK hangs from VDDA through the 8 nH part, so a step on VDDA also reaches MD's gate through Cc.
-Two things keep the resulting dip of DET small: the gate resistor RG is only 4 kohm (4.4 ns with
-Cc), and the bias replica's 1/gm is low enough that Cc*dV/dt barely moves NB_DET. A 20 mV step in
-100 ns lifts REF - DET to 13.8 mV at tt, 17.4 mV at ss_cold and 9.8 mV at ff_hot (quiet bench),
-and to 18.1 mV in the worst of 30 mismatch samples, against a VR of 34 mV or more.
+## Signal at the worst corners
+
+Under a -30 dBm burst DET drops 155, 108 and 104 mV at tt, ss_cold and ff_hot (wake bench,
+extracted), against the project's 100 mV. The drop is set by the RF gain, which the tank's MIM
+corner and M1's gm move in opposite directions at ss_cold and ff_hot, so the two ends are kept
+about equal. The attempts that got it there are in `doc/failures.md`. The lowest level detected
+at each corner is in `records/sensitivity.md`.
+
+## Noise
+
+The noise bench integrates `.noise` at DET in hold, at REF with the switch closed (what the hold
+capacitor keeps as ZERO ends) and the comparator's input-referred noise. The total at the
+comparator input is 1.15 to 1.30 mV rms, an estimate, over the project's 1 mV. Most of it is
+flicker noise of MD and of its bias replica, which reaches DET multiplied by gm*RL. A larger MD
+would cut it, but its gate would load Cc and take signal that det_burst can not spare. The
+signal still sits about 20 sigma of this noise above VF.
+
+## Layout
+
+`layout/hzw_core.py` draws hzw_core in 141.7 by 114.1 um. The comparator sits above a port bus,
+and the detector and the reference hold below it. The input pair is one row in common centroid
+(A B B A twice) with dummies, and the neutralisation fingers at its two ends. The thirty load
+units form one row, with M4 and M6 centred and M3 and M5 within 0.06 of a finger. The hold switch
+and its dummy share one strip beside the hold capacitor. A VSS track separates the INP and INN
+wires, and DET and REF couple by 3.1 fF (extraction). The picture is `doc/hzw_core_layout.png`.
+
+`signoff/hzw_core.toml` judges the core alone: DRC (KLayout's deck and Magic's full rules), LVS,
+extraction, and the held reference's droop over 200 us (0.31, 0.28 and 0.62 mV at tt, ss_cold and
+ff_hot, extracted). A planted layout fault, the hold capacitor's top plate left without its via,
+must fail LVS.
 
 ## Sequencer
 

@@ -11,6 +11,13 @@ schematic, in `signoff sim` runs of the bench named.
   rides on DET into the switch and the comparator. The droop bench now holds DET at its burst level
   through 108 kohm of poly from a DC source, and the detector got a 1 pF capacitor on NB_DET so that
   the 1.9 GHz carrier stays out of the replica. Droop is now 0.25 to 0.57 mV.
+- **A 20 mV supply step still lifted REF - DET by 13.8 to 17.4 mV (quiet).** The step reaches MD's
+  gate through Cc and not the replica's. Giving the replica a copy of the gate network (RG, and
+  Cc from VDDA) made both gates move alike, but left 7.5, 9.5 and 5.6 mV (scratch deck of the
+  whole analog path, tt, ss_cold, ff_hot): the two Cc push their current into NB_DET, the replica
+  sinks it, and MD copies it onto DET. Moving CL (0.2 pF to VSS) to CV (1 pF from VDDA, equal to
+  the two Cc together) pushes the same current into DET. The quiet bench now gives 0.9, 0.9 and
+  0.6 mV. Cc went from 1 to 0.5 pF so that CV stays small enough for the zero phase.
 - **A supply step raised REF - DET to 66 mV (quiet, tt).** The 20 mV step on VDDA reaches MD's gate
   through Cc (TANK follows VDDA) and bled off through a 20 kohm RG, 4 mV on the gate for 100 ns,
   and 17 times that on DET. RG went to 4 kohm (RF gain 17.3 to 16.3 dB at tt). What remained,
@@ -25,10 +32,25 @@ schematic, in `signoff sim` runs of the bench named.
   The measurement now reads REF 20 ns before ZERO falls; a test plants the injection on the edge.
 
 - **DET drops only 55 mV at ss_cold under a -30 dBm burst (wake), against 100 mV planned.** The
-  RF gain falls from 16.3 dB at tt to 11.8 dB at ss_cold. M1's gm falls by 2 dB there, because
-  M1 (L = 0.15) does not track the constant-gm core (L = 2), and the tank peaks at 1.80 GHz with
-  the MIM at its high corner. Detection still works, with VR at 34.6 mV. The row det_burst stays
-  open in signoff/pending; no attempt at a fix has been made yet.
+  RF gain falls from 16.3 dB at tt to 11.8 dB at ss_cold. M1's gm falls by 2.5 dB there, and the
+  tank peaks at 1.81 GHz with the MIM at its high corner. Three attempts, each measured on a
+  scratch deck of the bias, RF stage and detector (operating point, .ac, and a -30 dBm transient)
+  and then in the wake bench:
+  1. M1's replica got a cascode at NB_CAS, so its VDS is M1's at every corner. The plain diode sat
+     0.27 V above M1's VDS, and M1's current fell 36% from tt to ss_cold. M1's gm at ss_cold went
+     from -2.5 dB to -1.5 dB against tt, and from +2.6 to +1.9 dB at ff_hot. Gain at 1.9 GHz:
+     12.7 dB at ss_cold (from 11.8).
+  2. The tank was retuned from 1.91 to 1.94 GHz at tt (XCT 19.15 to 18.8 um), which puts the MIM
+     corners at 1.84 and 2.06 GHz, equally far from the carrier in gain. Gain: 15.4, 14.0 and
+     14.3 dB at tt, ss_cold and ff_hot. Moving the peak onto 1.9 GHz at ss_cold alone (18.2 um)
+     left ff_hot at 13.5 dB, and DET's drop there near 60 mV.
+  3. M1 went from 53 fingers at 8 uA/um (gm/ID 13.7) to 90 fingers at 5 uA/um (gm/ID 15), with
+     Cin from 0.98 to 1.6 pF to keep the input divider: gm 15 mS in 0.95 mA at tt, up from
+     12 mS. The whole macro draws 1.11 mA at tt.
+  With all three, the wake bench gives 165, 116 and 105 mV at tt, ss_cold and ff_hot
+  (schematic). A wider MD (eight fingers) was also tried for a higher gm/ID in the detector and
+  gave less, not more (98 mV against 103 mV at tt on the scratch deck), because its gate loads
+  the coupling capacitor.
 
 ## Comparator
 
@@ -43,7 +65,53 @@ schematic, in `signoff sim` runs of the bench named.
 - **Trip points moved with the ramp rate (trip).** At 12 mV/us the comparator's delay near the
   threshold added several millivolts. The ramp is now 1 mV/us.
 
+- **Zeroing from REF at VDDA missed by 2.6 mV at ss, 1.62 V and 70 C (refhold, crossings).** The
+  comparator, in its high state while REF came down from VDDA, flipped slowly near VF and finished
+  after the switch had opened, so its kickback (A rising 0.9 V with B almost still, which the
+  neutralisation does not cancel) landed on REF. A PMOS now holds A at VDDA until RELEASE, so the
+  first stage sits in its low state through zero and nothing flips at its end. What is left is
+  slow settling: 1.5 mV with DET at the top of its window, because RL times (CV + CH + the pair)
+  is about 120 ns there.
+
+- **Zeroing from REF at VDDA missed by 28 mV at ss_cold on the extracted core (refhold).** The
+  bench started with uic, so the comparator's A and B began at 0 V against REF and DET at VDDA.
+  A, pulled up to VDDA by its hold device, and B then dragged REF and DET above VDDA through the
+  neutralisation fingers, which invert and become 0.4 pF capacitors at that bias, and the switch
+  had no gate drive left. No sleep state looks like that. The bench now starts from its
+  operating point in sleep, with REF and DET held at their presets: 0.26 mV at ss_cold.
+- **The extracted core detuned the tank by 1.2% (rfgain).** The core's TANK wiring and Cc's
+  plates add about 20 fF, and the peak moved from 1.94 to 1.92 GHz at tt; DET's drop at ss_cold
+  fell to 96 mV. XCT went from 18.8 to 18.6 um to put the peak back.
+- **Noise at the comparator input is 1.15 to 1.30 mV rms (noise, extracted core), against
+  1 mV.** Most of DET's 0.96 mV in hold is flicker noise of MD and of its bias replica, which
+  gm*RL carries onto DET. Four times the gate area would halve it, but MD's gate would then load
+  Cc and cost 1.5 dB of signal. Open, and listed in signoff/pending.
+
+## Comparator resizing
+
+- **VF's 3-sigma point at ss_cold fell to 15 mV (trip, 30 samples).** The pair went from 25 to
+  80 um2 and the loads to units of 12/2, but a narrow trim (W = 1.5) beside M4 that the
+  comparator-only deck said would lower VF by 2.6 mV lowered it by 6 mV in the trip bench. Narrow
+  PMOS devices carry far more current per width than the 12 um units. The trim went, M3 went from
+  8 to 9 units, and one trim of the same size now sits beside M5 as the base of the code.
+- **The enlarged pair kicked REF down by 21 mV when the comparator flipped (scratch deck, tt).**
+  That was more than the window, so a slowly crossing input could make OUT chatter. The gate-drain
+  overlap of 128 um of pair against the 0.6 V swings of A and B did most of it. The pair went back
+  to 8 fingers a side, and five fingers from each input to the opposite drain, source tied to
+  drain, cancel the rest: 1.2 mV.
+- **The code steps were uneven (2.2, 0.5 and 2.1 mV at tt).** HYS0 and HYS1 switched devices of
+  different widths (1.2 and 2.4 um), which fall in different model bins. HYS0 now switches one
+  trim and HYS1 two trims of the same 1.5/2 device, and the steps are 0.9, 0.8 and 0.8 mV.
+- **Trip points in the comparator-only deck and in the trip bench differed by up to 4 mV.** The
+  first stage regenerates slowly near its trip points, so they move with the ramp: at tt the
+  window was 14.4, 12.2 and 9.8 mV at 2, 1 and 0.25 mV/us. Sizes were settled in the trip bench
+  itself, at its 1 mV/us.
+
 ## Bias and RF stage
+
+- **NB_RF overshot 56% at wake (bias).** With the replica's cascode, NB_RF rose freely until
+  NB_CAS, with 1 pF of RF ground on it, came up. A small lvt clamp closes the replica's diode
+  until then, and NB_CAS now gets two units of current: 0.16% overshoot.
 
 - **The core never started from the grounded state.** The start-up node was armed only at VDDA,
   which only sleep sets. The injector is now armed whenever its sense node is low and disarmed by
