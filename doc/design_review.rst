@@ -34,8 +34,8 @@ First round
      - blocker
      - nfet_01v8_lvt pair in weak inversion, PMOS loads at W/L = 24 (weak to moderate inversion),
        DET's window of R1.
-     - Bench ``commonmode`` at 0.6 and 0.85 V at every corner: rows ``commonmode_fall`` and
-       ``commonmode_rise``; the bench also prints the first stage's gain and the tail voltage.
+     - Bench ``commonmode`` (the drawn core, DET held at 0.6 and 0.85 V) at every corner: rows
+       ``commonmode_fall`` and ``commonmode_rise``.
    * - R3
      - The zero phase's pole left out RL with the hold capacitor: REF ends 10 mV high at release.
      - blocker

@@ -12,49 +12,64 @@ makes, and the threshold rests on the comparator's offset, hysteresis, injection
 ```
  RFIN --+-- Cin --+    VDDA -- 8 nH, Q 8 (external) --+ TANK
        50 ohm     M1 -- M2 (cascode) -----------------+-- Cc -- MD (square law) -- DET --+---- INN  hzw_comp -- OUT
-        |       hzw_rf   footer                           hzw_envdet  RL, CL           |               HYS1 HYS0
+        |       hzw_rf   footer                           hzw_envdet  RL, CV to VDDA   |               HYS1 HYS0
        VSS                                                                            +-- switch -- REF -- INP
-                                                                          hzw_refhold  2 pF MIM to VSS
+                                      hzw_core (drawn): hzw_envdet, hzw_refhold (2 pF MIM to VSS), hzw_comp
  hzw_bias: constant-gm core with gated start-up, and a copy of the detector -> NB_RF NB_CAS NB_DET NB_CMP
  EN --> hzw_seq (SystemVerilog, VDDD, CLK 16 MHz, RST_N) --> BIAS_EN  ZERO  RELEASE  VALID
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistors of the kit, estimated wire loads, the
-external inductor lumped), in the run `signoff run signoff/hazewake.toml`
-(report in build/signoff/hazewake/report.json). Nothing is drawn or extracted yet.
+Every figure below comes from the run `signoff run signoff/hazewake.toml` that `.ci/run` makes
+(report in build/signoff/hazewake/report.json). The view column says what was simulated:
+"extracted" is the drawn core (hzw_core, DRC clean and LVS matched) as signoff extracts it, with
+the bias, the RF stage and its lumped 8 nH load as schematics and estimated wire loads between the
+blocks; "schematic" has no drawn block in it.
 
-| row (limit) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| one clean pulse per burst, two windows, whole circuit with the sequencer (frame_ok = 1) | 1 | 1 | 1 |
-| rise after the burst's start (1 us) | 0.095 us | 0.209 us | 0.085 us |
-| fall after the burst's end (1 us) | 0.169 us | 0.213 us | 0.120 us |
-| enable to valid, comparator input settled to 1 mV (2 us; stretch 1.5 us) | 1.23 us | 1.23 us | 1.23 us |
-| output edges with no input, 200 us and a 20 mV supply step (0) | 0 | 0 | 0 |
-| held reference droop over 200 us (2 mV) | 0.29 mV | 0.25 mV | 0.57 mV |
-| analog sleep current (25 nA) | 3.0 nA | 2.8 nA | 3.5 nA |
-| active current at 1.8 V and 27 C (1.2 mA) | 1.007 mA | | |
-| RF gain, M1's gate to the detector's input, 1.9 GHz (10 dB) | 16.3 dB | 11.8 dB | 17.1 dB |
-| bias start-up to 0.1%, worse of two starts (0.5 us) | 0.18 us | 0.27 us | 0.12 us |
-| falling trip point VF, default code (18 mV, project's row) | 26.4 mV | 22.9 mV | 30.3 mV |
-| rising trip point VR, default code (50 mV, project's row) | 39.6 mV | 34.6 mV | 45.0 mV |
-| zeroing error at the end of ZERO, whole circuit (0.5 mV, project's row) | 0.00001 mV | 0.003 mV | -0.0001 mV |
-| DET's drop under a -30 dBm burst (100 mV, project's row, open) | 122 mV | 55 mV | 119 mV |
-| detection at -36 dBm (stretch) | missed | missed | missed |
+| row (limit) | view | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| one clean pulse per burst, two windows, whole circuit with the sequencer (frame_ok = 1) | extracted | 1 | 1 | 1 |
+| rise after the burst's start (1 us) | extracted | 0.39 us | 0.59 us | 0.35 us |
+| fall after the burst's end (1 us) | extracted | 0.56 us | 0.81 us | 0.37 us |
+| enable to valid, comparator input settled to 1 mV (2 us; stretch 1.5 us) | extracted | 1.23 us | 1.23 us | 1.23 us |
+| output edges with no input, 200 us and a 20 mV supply step (0) | extracted | 0 | 0 | 0 |
+| greatest REF - DET through that window (5 mV, project's row) | extracted | 0.96 mV | 0.90 mV | 0.66 mV |
+| held reference droop over 200 us (2 mV) | extracted | 0.31 mV | 0.28 mV | 0.62 mV |
+| analog sleep current (25 nA) | extracted | 4.7 nA | 4.5 nA | 5.0 nA |
+| active current at 1.8 V and 27 C (1.2 mA) | extracted | 1.11 mA | | |
+| RF gain, M1's gate to the detector's input, 1.9 GHz (10 dB) | extracted load | 17.3 dB | 14.9 dB | 16.6 dB |
+| DET's drop under a -30 dBm burst (100 mV, project's row) | extracted | 160 mV | 110 mV | 106 mV |
+| bias start-up to 0.1%, worse of two starts (0.5 us) | schematic | 0.16 us | 0.24 us | 0.11 us |
+| falling trip point VF, default code (18 mV, project's row) | extracted | 28.5 mV | 23.7 mV | 33.2 mV |
+| rising trip point VR, default code (50 mV, project's row) | extracted | 42.3 mV | 37.9 mV | 47.2 mV |
+| zeroing error at the end of ZERO, whole circuit (0.5 mV, project's row) | extracted | 0.011 mV | 0.082 mV | 0.0005 mV |
+| -10 dBm burst: one pulse, rise, fall (1 us, project's rows) | extracted | 1, 0.30, 0.66 us | 1, 0.46, 0.94 us | 1, 0.20, 0.46 us |
+| -10 dBm burst: largest device voltage in hzw_rf (1.98 V, project's row) | extracted | 1.93 V | 1.72 V | 1.98 V (1.976) |
+| noise at the comparator input, estimate from .noise (1 mV, project's row, open) | extracted | 1.24 mV | 1.15 mV | 1.30 mV |
+| detection at -36 dBm (stretch) | extracted | missed | missed | missed |
 
-In mismatch (10 samples at tt) the rise stays under 0.12 us and the fall under 0.20 us, and no
-sample at any corner gives a false edge in the quiet window. Over 30 samples at tt the trip points
-are VF >= 21.6 mV and VR <= 44.7 mV at 3 sigma. The detector's idle level DET is 0.69, 0.72 and
-0.67 V, and 0.66 to 0.67 V at 1.62 V and 70 C. The macro does not yet detect a -36 dBm burst:
-DET then drops 31 mV at tt and 14 mV at ss_cold, below VR. At ss_cold the -30 dBm drop also misses
-the project's 100 mV, because the RF gain falls 4.5 dB from tt (see `signoff/pending`).
+In mismatch (10 samples at tt) the rise stays under 0.50 us and the fall under 0.67 us, and no
+sample at any corner gives a false edge in the quiet window or lifts REF - DET over 1.03 mV across
+the supply step. Over 30 samples the trip points at 3 sigma are VF >= 20.5 mV at ss_cold and
+VR <= 44.7 mV at tt; 300 samples at tt and ss_cold are in `records/mismatch300.md` (VF's sigma
+1.2 mV, no sample outside a limit). The hysteresis code moves VR by 0.9, 0.8 and 0.9 mV a step at
+tt and leaves VF within 0.1 mV. DET idles at 0.68 to 0.72 V over the corners and at 0.66 to
+0.67 V at 1.62 V and 70 C. The drawn core alone (`signoff run signoff/hzw_core.toml`) ends in
+SIGNOFF PASS: no DRC error in KLayout's deck or Magic's full rules, LVS matched, 16,167 um2.
+
+The lowest burst level that gives one clean pulse per burst is -33 dBm at tt and -30 dBm at
+ss_cold and ff_hot (`records/sensitivity.md`). At the crossings of the supply and temperature
+ranges and the passives' corners every block works and every window gives one clean pulse
+(`records/crossings.md`); DET's drop falls to 93 to 99 mV at three of them, and at tt with the
+resistors low the macro draws 1.43 mA.
 
 The waveforms of the wake bench at tt in that run are in `doc/wake_tt.png`, drawn by
-`tools/plot_wake.py` from the bench's own output.
+`tools/plot_wake.py` from the bench's own output, and the drawn core is in
+`doc/hzw_core_layout.png`.
 
 The rows still open, and the parts not built yet, are listed in `signoff/pending`, which the test
-command prints. Design notes are in `doc/design.md`, the review of the plan in
+command prints. Design notes are in `doc/design.md`, the review tables in
 `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
 
 ## Running it
@@ -62,24 +77,33 @@ command prints. Design notes are in `doc/design.md`, the review of the plan in
 Two commands set everything up on a fresh machine, from a clone:
 
 ```
-make wake    # the wake bench at typical, and build/wake/wake_tt.png of its waveforms
+make wake    # the wake bench at typical on the drawn core, and build/wake/wake_tt.png of its waveforms
 make test    # the project's own tests, then signoff on every configuration, then the open items
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs the tools of the machine (ngspice 45 with XSPICE
-and Icarus's libvvp for d_cosim, Icarus Verilog, Python 3 with NumPy) and the kit under `$PDK_ROOT`.
+and Icarus's libvvp for d_cosim, Icarus Verilog, Magic, Netgen and KLayout for the drawn core, and
+Python 3 with its venv module) and the kit under `$PDK_ROOT`. NumPy, Matplotlib and gdstk go into a
+virtual environment under build/ (`make setup`, which both commands run first), so a system Python
+that refuses pip installs, as a fresh Debian machine's does, is no obstacle.
 It also needs `signoff`, the sign-off command installed on the machine: it runs the benches at the
 corners and in mismatch and holds each figure to its row. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Longer runs are make targets whose tables are committed in records/ (`make crossings`,
+`make sensitivity`, `make mismatch300`; see records/README.md). `make layout` draws the core into
+build/gds/hzw_core.gds, which is never committed.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block, and hzw_top with the wire loads |
+| spice/ | one subcircuit a block, hzw_core (the drawn core's three blocks), and hzw_top with the wire loads |
+| layout/ | the gdstk script that draws hzw_core |
 | rtl/ | the wake sequencer |
 | bench/ | the ngspice decks of the benches, and the sequencer's d_cosim harness |
-| tools/ | gm/ID tables, the whole-circuit measurements, the waveform plot |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the tools, and planted faults |
-| doc/ | design notes, the review table and the failure notes |
+| tools/ | gm/ID tables, the whole-circuit measurements, the waveform plot, the record tables |
+| signoff/ | the configurations (the macro, and the drawn core alone), the locked limits and the pending list |
+| records/ | long runs kept out of CI: the crossings of the ranges, the sensitivity and 300 mismatch samples |
+| tests/ | unit tests of the tools, their inputs, and planted faults |
+| doc/ | design notes, the review table, the failure notes and the plots |

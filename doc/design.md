@@ -21,7 +21,8 @@ build/signoff/hazewake/report.json).
 | hzw_core | 49 uA | the detector's 40 uA, and one bias unit in the comparator's tail |
 
 The whole macro draws 1.11 mA at tt (wake bench, `iactive_ma`, extracted), within the
-specification's 1.2 mA.
+specification's 1.2 mA. The constant-gm core follows its poly resistor, so at tt with the
+resistors at their low corner the macro draws 1.43 mA (`records/crossings.md`).
 
 ## RF stage
 
@@ -101,13 +102,16 @@ ramp: the first stage regenerates slowly near its trip points, so a slower ramp 
 (at tt, about 10 mV at 0.1 mV/us against 12 at 1 mV/us on the schematic).
 
 The comparator is the slowest part of the signal path. With the load units at L = 2 its first
-stage carries about 2 pF on B, and OUT rises 0.4 us and falls 0.6 us after the burst at tt, and
-0.6 and 0.8 us at ss_cold (wake bench, extracted), inside 1 us but with less margin than the
-first cut had.
+stage carries about 2 pF on B, and OUT rises 0.39 us and falls 0.56 us after the burst at tt, and
+0.59 and 0.81 us at ss_cold (wake bench, extracted), inside 1 us but with less margin than the
+first cut had. After a -10 dBm burst the fall takes 0.94 us at ss_cold (strong bench, extracted),
+because DET recovers from further down. A second bias unit in the tail would halve the first
+stage's slewing time, but it would also raise VR by about 4% and put code 11 over 50 mV at
+ff_hot, so the load ratios would have to be redone with it.
 
 ## Signal at the worst corners
 
-Under a -30 dBm burst DET drops 155, 108 and 104 mV at tt, ss_cold and ff_hot (wake bench,
+Under a -30 dBm burst DET drops 160, 110 and 106 mV at tt, ss_cold and ff_hot (wake bench,
 extracted), against the project's 100 mV. The drop is set by the RF gain, which the tank's MIM
 corner and M1's gm move in opposite directions at ss_cold and ff_hot, so the two ends are kept
 about equal. The attempts that got it there are in `doc/failures.md`. The lowest level detected
