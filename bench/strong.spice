@@ -1,7 +1,7 @@
 strong: a -10 dBm burst from a close neighbour, one pulse and the RF stage's device voltages
 .param pin_dbm = -10
 
-.include spice/hzw_core.spice
+.include spice/hzw_top.spice
 
 VDDA vdda 0 {vdd}
 
@@ -19,24 +19,10 @@ VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
 
-XBIAS vdda 0 bias_en nb_rf nb_cas nb_det nb_cmp hzw_bias
-XRF vdda 0 rfin tank nb_rf nb_cas bias_en hzw_rf
-XCORE vdda 0 tank nb_det nb_cmp bias_en zero release vdda 0 out det ref hzw_core
+XTOP vdda 0 rfin bias_en zero release vdda 0 out hzw_top
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
-* estimated wiring outside the core
-CW_TANK tank 0 20f
-CW_RFIN rfin 0 10f
-CW_NB_RF nb_rf 0 10f
-CW_NB_CAS nb_cas 0 10f
-CW_NB_DET nb_det 0 20f
-CW_NB_CMP nb_cmp 0 15f
-CW_BIAS_EN bias_en 0 30f
-CW_ZERO zero 0 10f
-CW_RELEASE release 0 10f
-CW_OUT out 0 10f
-
-.save v(vdda) v(env) v(out) v(tank) v(nb_cas) v(bias_en) v(xrf.g) v(xrf.d1) v(xrf.s1)
+.save v(vdda) v(env) v(out) v(xtop.tank) v(xtop.nb_cas) v(bias_en) v(xtop.xrf.g) v(xtop.xrf.d1) v(xtop.xrf.s1)
 
 * At the default trtol of 7 the carrier gets 8 steps a cycle, and trapezoidal integration then
 * detunes the Q 8 tank: TANK's peak came out 0.15 V high at ff_hot. With trtol = 1 it gets about 20,
@@ -65,15 +51,15 @@ echo "rise_us = $&rise_us"
 echo "fall_us = $&fall_us"
 
 * terminal voltages: M1 (D1 G S1), M2 (TANK NB_CAS D1), footer MF (S1 BIAS_EN VSS)
-let m1_vds = v(xrf.d1) - v(xrf.s1)
-let m1_vgs = v(xrf.g) - v(xrf.s1)
-let m1_vdg = v(xrf.d1) - v(xrf.g)
-let m2_vds = v(tank) - v(xrf.d1)
-let m2_vgs = v(nb_cas) - v(xrf.d1)
-let m2_vdg = v(tank) - v(nb_cas)
-let mf_vds = v(xrf.s1)
-let mf_vgs = v(bias_en) - v(xrf.s1)
-let mf_vdg = v(xrf.s1) - v(bias_en)
+let m1_vds = v(xtop.xrf.d1) - v(xtop.xrf.s1)
+let m1_vgs = v(xtop.xrf.g) - v(xtop.xrf.s1)
+let m1_vdg = v(xtop.xrf.d1) - v(xtop.xrf.g)
+let m2_vds = v(xtop.tank) - v(xtop.xrf.d1)
+let m2_vgs = v(xtop.nb_cas) - v(xtop.xrf.d1)
+let m2_vdg = v(xtop.tank) - v(xtop.nb_cas)
+let mf_vds = v(xtop.xrf.s1)
+let mf_vgs = v(bias_en) - v(xtop.xrf.s1)
+let mf_vdg = v(xtop.xrf.s1) - v(bias_en)
 
 * largest over the run, and over the burst and the microsecond after it
 let burst = (time ge t_start - 0.1e-6)*(time le t_end + 1e-6)
@@ -89,7 +75,7 @@ foreach name m1_vds m1_vgs m1_vdg m2_vds m2_vgs m2_vdg mf_vds mf_vgs mf_vdg
 end
 let rf_vmax = vecmax(stress)
 let rf_burst_vmax = vecmax(burst_stress)
-let tank_max_v = vecmax(v(tank))
+let tank_max_v = vecmax(v(xtop.tank))
 print rf_vmax rf_burst_vmax tank_max_v
 .endc
 .end

@@ -210,21 +210,19 @@ class TestSensitivity(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertEqual(cells(lines, "tt", 6)[1:3], ["1", "no figure"])
 
-    def test_frame_not_a_flag(self):
+    def run_altered(self, old, new):
         with tempfile.TemporaryDirectory() as folder:
-            text = read(os.path.join(ROOT, SENSITIVITY_CSV)).replace(
-                "frame,tt pin_dbm=-33.0,1.0", "frame,tt pin_dbm=-33.0,2.0")
+            text = read(os.path.join(ROOT, SENSITIVITY_CSV)).replace(old, new)
             path = write_csv(folder, text)
-            code, lines, errors = run(self.ARGS[:-1] + [path, "--levels=-30,-33,-36"])
+            return run(self.ARGS[:-1] + [path, "--levels=-30,-33,-36"])
+
+    def test_frame_not_a_flag(self):
+        code, lines, errors = self.run_altered("frame,tt pin_dbm=-33.0,1.0", "frame,tt pin_dbm=-33.0,2.0")
         self.assertNotEqual(code, 0)
         self.assertIsNone(lines)
 
     def test_rows_disagree(self):
-        with tempfile.TemporaryDirectory() as folder:
-            text = read(os.path.join(ROOT, SENSITIVITY_CSV)).replace(
-                "frame_m36,tt pin_dbm=-36.0,0.0", "frame_m36,tt pin_dbm=-36.0,1.0")
-            path = write_csv(folder, text)
-            code, lines, errors = run(self.ARGS[:-1] + [path, "--levels=-30,-33,-36"])
+        code, lines, errors = self.run_altered("frame_m36,tt pin_dbm=-36.0,0.0", "frame_m36,tt pin_dbm=-36.0,1.0")
         self.assertNotEqual(code, 0)
         self.assertIn("two values", errors)
 
