@@ -43,6 +43,11 @@ let bw_mhz = (vecmax(f*band) - vecmin(f + 1e12*(1 - band)))/1e6
 echo "f_peak_ghz = $&f_peak_ghz"
 echo "bw_mhz = $&bw_mhz"
 
+* the whole curve into the run folder, for the datasheet's plot
+set wr_vecnames
+set wr_singlescale
+wrdata rfgain_ac.txt gain
+
 * sleep leakage of the stage, BIAS_EN low
 alter ven dc=0
 tran 2n 4u uic

@@ -1,0 +1,78 @@
+model detector: RF stage and detector over three input levels, and the switch's injection
+* Levels of -36, -30 and -24 dBm follow each other for 0.5 us each, with 100 ns envelope edges;
+* each is read over its last 90 ns. ZERO falls at 1.05 us, and REF - DET before and after it gives
+* the injection. The step is held to 50 ps, because 10 ns steps can sample the 1.9 GHz carrier at
+* its zeros and miss a burst that starts from nothing.
+.include header.spice
+.include cells.spice
+.param emf1 = {2*sqrt(0.1*pow(10, -36/10))}
+.param emf2 = {2*sqrt(0.1*pow(10, -30/10))}
+.param emf3 = {2*sqrt(0.1*pow(10, -24/10))}
+
+VDDA vdda 0 {vdd}
+VEN enx 0 pwl(0 0 50n 0 52n {vdd})
+REN enx en 1k
+VZERO zx 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)
+RZERO zx zero 1k
+VREL rx 0 0
+RREL rx rel 1k
+
+* staircase of the burst's envelope, from 50 ohm
+VENV env 0 pwl(0 0 1.2375u 0 1.3625u {emf1} 1.7375u {emf1} 1.8625u {emf2} 2.2375u {emf2} 2.3625u {emf3} 2.75u {emf3})
+VCAR carrier 0 sin(0 1 1.9g)
+BRF rfx 0 V = v(env)*v(carrier)
+RSRC rfx rfin 50
+
+XBIAS vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
+XRF vdda 0 rfin tank nb_rf nb_cas en hzw_rf
+XCORE vdda 0 tank nb_det nb_cmp en zero rel vdda 0 out det ref hzw_core
+XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
+
+* wire loads as in hzw_top
+CW_TANK tank 0 20f
+CW_RFIN rfin 0 10f
+CW_NB_RF nb_rf 0 10f
+CW_NB_CAS nb_cas 0 10f
+CW_NB_DET nb_det 0 20f
+CW_NB_CMP nb_cmp 0 15f
+CW_EN en 0 30f
+CW_ZERO zero 0 10f
+CW_REL rel 0 10f
+CW_OUT out 0 10f
+
+.save v(xrf.g) v(tank) v(det) v(ref) v(env)
+.tran 1n 2.75u 0 50p
+.control
+run
+let refdet = v(ref) - v(det)
+meas tran refdet_before avg refdet from=0.95u to=1.04u
+meas tran refdet_after avg refdet from=1.14u to=1.23u
+meas tran det_idle avg v(det) from=1.14u to=1.23u
+let inj_mv = 1000*(refdet_after - refdet_before)
+echo "det_idle_v = $&det_idle"
+echo "injection_mv = $&inj_mv"
+
+* amplitudes at M1's gate and TANK, DET's mean, at the end of each level
+foreach level 1 2 3
+  let stop = 1.2375u + $level*0.5u - 2.5n
+  let start = stop - 90n
+  meas tran gate_hi max v(xrf.g) from=$&start to=$&stop
+  meas tran gate_lo min v(xrf.g) from=$&start to=$&stop
+  meas tran tank_hi max v(tank) from=$&start to=$&stop
+  meas tran tank_lo min v(tank) from=$&start to=$&stop
+  meas tran det_mean avg v(det) from=$&start to=$&stop
+  let early = start - 90n
+  meas tran det_early avg v(det) from=$&early to=$&start
+  meas tran emf_level avg v(env) from=$&start to=$&stop
+  let gate_amp = (gate_hi - gate_lo)/2
+  let tank_amp = (tank_hi - tank_lo)/2
+  let det_drop = det_idle - det_mean
+  let det_creep = det_early - det_mean
+  echo "emf_v_$level = $&emf_level"
+  echo "gate_v_$level = $&gate_amp"
+  echo "tank_v_$level = $&tank_amp"
+  echo "drop_v_$level = $&det_drop"
+  echo "creep_v_$level = $&det_creep"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+* hzw_bias

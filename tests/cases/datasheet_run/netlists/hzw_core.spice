@@ -1,0 +1,1 @@
+* hzw_core, extracted by Magic

@@ -1,0 +1,1 @@
+* sky130_fd_sc_hd__inv_1

@@ -91,8 +91,12 @@ corners and in mismatch and holds each figure to its row. Only SIGNOFF PASS on t
 `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Longer runs are make targets whose tables are committed in records/ (`make crossings`,
-`make sensitivity`, `make mismatch300`; see records/README.md). `make layout` draws the core into
+`make sensitivity`, `make mismatch300`, `make fer`; see records/README.md). `make layout` draws the core into
 build/gds/hzw_core.gds, which is never committed.
+
+`make datasheet` writes doc/datasheet.md from its template doc/datasheet.in.md and the run in
+build/signoff/hazewake (`RUN_DIR` points elsewhere, and `DATASHEET_RUN` names the run). It
+first runs the rfgain and trip benches for the plots doc/rfgain.png and doc/trip_temp.png.
 
 ## Layout of the repository
 
@@ -101,9 +105,20 @@ build/gds/hzw_core.gds, which is never committed.
 | spice/ | one subcircuit a block, hzw_core (the drawn core's three blocks), and hzw_top with the wire loads |
 | layout/ | the gdstk script that draws hzw_core |
 | rtl/ | the wake sequencer |
+| model/ | hzw_env.va, the envelope model of the macro for OpenVAF |
+| flow/ | the sequencer's ORFS configuration and SDC for sky130hd, and the script that runs the stock flow and times the result at the slow and fast corners (`make flow`) |
 | bench/ | the ngspice decks of the benches, and the sequencer's d_cosim harness |
-| tools/ | gm/ID tables, the whole-circuit measurements, the waveform plot, the record tables |
+| bench/seq/ | the sequencer's self-checking testbench in Icarus, and its behavioural model of the analog top |
+| bench/model/ | the block decks that the model bench runs for the model's parameters, and the transistors' burst |
+| tools/ | gm/ID tables, the whole-circuit measurements, the model bench and the frame error rate, the flow's figures, the waveform plot, the record tables |
 | signoff/ | the configurations (the macro, and the drawn core alone), the locked limits and the pending list |
-| records/ | long runs kept out of CI: the crossings of the ranges, the sensitivity and 300 mismatch samples |
+| records/ | long runs kept out of CI: the crossings of the ranges, the sensitivity, 300 mismatch samples and the model's frame error rate |
 | tests/ | unit tests of the tools, their inputs, and planted faults |
-| doc/ | design notes, the review table, the failure notes and the plots |
+| doc/ | design notes, the datasheet and its template, the review table, the failure notes and the plots |
+
+The sequencer's testbench (`make seq-bench`) drives hzw_seq through a normal wake with a burst, EN
+falling in each state with the clock running and stopped, short EN glitches and RST_N in each state
+from power-up, and checks the outputs at every cycle. The model of the analog top reports ZERO
+without BIAS_EN, RELEASE during ZERO, and RELEASE after less than 16 cycles of ZERO. The bench
+prints a line for each case, then `failures` and `unknown_outputs`, which the rows
+sequencer_bench and sequencer_unknowns judge.

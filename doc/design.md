@@ -148,3 +148,47 @@ asynchronously, so the macro goes to sleep at once when EN falls, even if CLK st
 VALID rises 19.2 to 19.5 cycles after EN, depending on EN's phase to CLK (1.23 us in the wake
 bench). In the whole-circuit benches the module runs in Icarus through ngspice's d_cosim, and each
 output passes a sky130_fd_sc_hd__buf_2 on VDDD before it reaches the analog top.
+
+## Envelope model
+
+`model/hzw_env.va` is the macro from M1's gate to OUT, compiled by OpenVAF and driven by the
+carrier's envelope, so a 182 us window takes milliseconds instead of hours. It is written as its
+equations:
+
+| part | equation | parameters |
+|---|---|---|
+| RF stage | A_tank = G A/sqrt(1 + (G A/A_sat)^2) | rf_gain, tank_sat |
+| detector | drop = k A_tank^2/(1 + k A_tank^2/drop_sat), into det_r and det_c | det_k, det_sat, det_idle, det_r, det_c |
+| reference | g_sw while ZERO is high into hold_c, inj_c from ZERO, leak_i out of REF | switch_g, hold_c, inj_c, leak_i |
+| comparator | tau dy/dt = tanh(a y + b (REF - DET - centre)) - y, a = 2 | trip_fall, trip_rise, tau_rise, tau_fall |
+
+The comparator's hysteresis is the loop's own positive feedback. For a > 1 the loop is bistable
+between its folds at y = +-sqrt(1 - 1/a), and b places the folds at the measured VF and VR. The
+first stage slews at different rates up and down, so the time constant follows the sign of the
+error. Nothing in the model uses cross, timer, transition, idtmod or absdelay.
+
+The model bench (`tools/model_bench.py`, a command bench) takes every parameter from block
+simulations at the same corner, on the drawn core extracted and the bias and RF stage as
+schematics (`bench/model/`):
+
+| deck | what it gives |
+|---|---|
+| detector.spice | A at M1's gate, A_tank and DET's drop at -36, -30 and -24 dBm, fitted by least squares; the injection as ZERO falls |
+| smallsignal.spice | DET's source resistance and capacitance, the hold capacitance and the switch's time constant from .ac; REF's leakage from .op; DET's noise density and the RF input noise from .noise |
+| comparator.spice | VF and VR at the default code from a 1 mV/us ramp, and OUT's delay after a 160 mV step; tau_rise and tau_fall are fitted on the model driven by that step's own waveform |
+| burst.spice | the transistors' delay after a 2 us burst at -30 dBm, which the model then runs too |
+
+In `signoff sim signoff/hazewake.toml model --corner tt,ss_cold,ff_hot` the model's rise is
+0.374 us against the transistors' 0.389 us at tt (3.9%), and the fall 0.540 against 0.559 us.
+At ss_cold the model is 12% fast, because one time constant fitted at 160 mV of overdrive is too
+short for the 90 mV that a -30 dBm burst gives there. The row model_agreement holds tt to 25%.
+The model's noiseless sensitivity is -35.2, -32.5 and -33.8 dBm at tt, ss_cold and ff_hot (row
+model_sensitivity, -30 dBm), which a tank capacitor sized for the 2.4 GHz band moves to -27.9 dBm
+at tt (the planted fault tank_cap_wrong_band).
+
+Devices are silent in transient, so the model's noise is added as sampled waveforms, and the
+result is an estimate. DET's own noise, mostly flicker of MD and its replica, cannot be referred
+through a square law at zero input, so it enters before the model's DET pole, with the density
+that .noise gives at DET divided by that pole. The RF stage's input noise at 1.9 GHz goes onto the
+envelope in phase and in quadrature. `tools/fer.py` draws both from seeded Gaussian noise at
+25 MHz, and `make fer` runs 1000 beacon windows at each level (records/fer.md, doc/fer.png).

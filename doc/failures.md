@@ -156,3 +156,15 @@ schematic, in `signoff sim` runs of the bench named.
 - **The wake bench took over 10 minutes at tt.** A 1.9 GHz carrier costs about 14 steps a cycle at
   2.6 ms a step for the whole circuit, and reltol = 1e-4 doubled that. The configuration now keeps
   ngspice's default reltol, and a wake run takes 4.5 minutes.
+
+## Envelope model
+
+- **The model's detector deck saw nothing at -36 dBm.** With a 10 ns maximum step and no other
+  breakpoint, ngspice sampled the 1.9 GHz carrier at 100 MHz, exactly on its zeros, so the first
+  level never reached the circuit and the step never shrank. Decks that start a burst from nothing
+  now hold the step to 50 ps. The whole-circuit benches have the clock's edges every 31 ns and saw
+  every burst.
+- **The model stalled in ZERO.** The comparator's time constant first switched with the sign of
+  its error, as a state-dependent coefficient of ddt. ngspice then took 1.75 ps steps and a million
+  iterations for the first microsecond, and a 4.7 us run did not finish in 10 minutes. The rate now
+  follows the sign instead, and the run takes 40 ms.

@@ -1,17 +1,19 @@
 # Recorded runs
 
 Some runs of the macro take too long for CI, so we keep them as make targets and commit their
-tables here, misses and failed runs included. Each table is written by `tools/records.py` from the
-`spec/values.csv` that `signoff sim` leaves in its run folder (under `build/records/`), and its
-first line names the command that made it. Every run simulates the drawn core extracted (`build/gds/hzw_core.gds`, which `make layout` writes), and the bias and RF stage as schematics.
+tables here, misses and failed runs included. Each table of the transistors is written by
+`tools/records.py` from the `spec/values.csv` that `signoff sim` leaves in its run folder (under
+`build/records/`), and the frame error rate by `tools/fer.py`; the first lines of each name the
+command that made it. Every run simulates the drawn core extracted (`build/gds/hzw_core.gds`, which `make layout` writes), and the bias and RF stage as schematics.
 
 | command | configuration | what it runs | table | CPU time |
 |---|---|---|---|---|
 | `make crossings` | `crossings.toml` | the bias, rfgain, refhold, trip and wake benches at the crossed corners, no mismatch | `crossings.md` | about 40 min |
 | `make sensitivity` | `signoff/hazewake.toml` | the wake bench at -30, -33 and -36 dBm at tt, ss_cold and ff_hot | `sensitivity.md` | about 25 min |
 | `make mismatch300` | `mismatch300.toml` | the trip bench with 300 mismatch samples at tt and ss_cold | `mismatch300.md` | about 2 hours |
+| `make fer` | `signoff/hazewake.toml` | the model bench at tt and ss_cold, then 1000 beacon windows on the model at each level from -40 to -24 dBm | `fer.md`, `../doc/fer.png` | about 1.5 hours |
 
-`make records` runs all three. The runs use 8 cores unless told otherwise, for example
+`make records` runs the first three. The runs use 8 cores unless told otherwise, for example
 `make crossings RECORDS_JOBS=2`. A target stops with an error when signoff can't read its
 configuration or when a run gave no figure, and in the second case the table is still written
 with "no figure" in that place.

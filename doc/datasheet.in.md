@@ -1,0 +1,190 @@
+# hazewake datasheet
+
+hazewake is a duty-cycled wake-up detector for 1.9 GHz, a hard macro for SKY130 (sky130A, 1.8 V
+devices). An always-on timer raises EN shortly before a known beacon. The macro then powers up,
+samples the detector's idle level as its own threshold, and raises VALID. From then on each
+on-off-keyed burst of 1.9 GHz at -30 dBm gives one clean pulse on OUT, and the pulses recover the
+beacon's 1.2 kHz frame clock. While EN is low the analog part is off and draws only leakage. The
+threshold needs no trim, because it is zeroed again at every wake.
+
+## Block diagram
+
+```
+                  VDDA
+                   |
+           8 nH, Q 8 (external)
+                   | TANK
+ RFIN ---> hzw_rf -+-> hzw_envdet --- DET --+-----------------> INN
+ 50 ohm    cascode     square law           |                     hzw_comp ---> OUT
+                                            +--> hzw_refhold ---> INP   ^
+                                                 2 pF, ZERO    REF    HYS1 HYS0
+
+ hzw_bias: constant-gm bias for every block (NB_RF NB_CAS NB_DET NB_CMP)
+
+ EN CLK RST_N ---> hzw_seq (VDDD) ---> BIAS_EN ZERO RELEASE ---> analog top
+                                  +--> VALID
+```
+
+The detector, the reference hold and the comparator are drawn as one cell, hzw_core. The bias and
+the RF stage are schematics so far, and the sequencer hzw_seq is SystemVerilog on VDDD.
+
+## Ports
+
+| name | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | analog | analog supply |
+| VSS | ground | both | ground of both domains |
+| VDDD | supply | digital | supply of the sequencer and of its output buffers, held equal to VDDA |
+| RFIN | input | VDDA | RF input, terminated in 50 ohm on the macro and AC-coupled to the RF stage |
+| EN | input | VDDD | wake request, asynchronous to CLK, and low puts the macro to sleep at once |
+| CLK | input | VDDD | sequencer clock, 16 MHz |
+| RST_N | input | VDDD | asynchronous reset of the sequencer, active low |
+| HYS0, HYS1 | input | VDDA | hysteresis code, static (default 01) |
+| OUT | output | VDDA | comparator output, high while a burst is present |
+| VALID | output | VDDD | high once the threshold is zeroed, and OUT is meaningful only while it is high |
+| BIAS_EN | inner, sequencer to analog top | VDDD | powers the bias, the RF stage and the core |
+| ZERO | inner, sequencer to analog top | VDDD | closes the reference switch, so that REF samples DET |
+| RELEASE | inner, sequencer to analog top | VDDD | frees the comparator's first stage, which is held low until then |
+
+The inner signals are driven by sky130_fd_sc_hd__buf_2 cells on VDDD and are not brought out.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| VDDA | 1.62 to 1.98 V |
+| VDDD | equal to VDDA |
+| temperature | -20 to 70 C |
+| CLK | 16 MHz |
+| RF source | 50 ohm, 1.9 GHz, on-off-keyed bursts of -30 dBm |
+| tank inductor | 8 nH, Q 8, external, from VDDA to the tank |
+
+The netlists carry the inductor inside hzw_rf as an ideal 8 nH with 11.9 ohm in series (Q 8 at
+1.9 GHz), and hzw_top has no pin for it yet. Every figure below is simulated at the specification's
+three corners:
+
+| corner | process | VDDA and VDDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ff_hot | ff | 1.98 V | 70 C | low |
+
+## Wake timing
+
+hzw_seq runs on CLK and takes EN in through a two-flop synchroniser:
+
+| event | when |
+|---|---|
+| EN rises | at any phase of CLK |
+| BIAS_EN and ZERO rise | on the third rising edge of CLK after EN, once EN has passed both flops |
+| ZERO falls | 16 cycles later (1.0 us) |
+| RELEASE and VALID rise together | 1 cycle after ZERO falls, on the 20th edge after EN |
+| EN falls, or RST_N | every output falls at once, with no clock edge |
+
+VALID thus follows EN by 19 to 20 cycles, depending on EN's phase to CLK. The simulated figure
+is the enable_to_valid row below. While ZERO is high the reference copies DET, so the timer must
+raise EN at least 20 cycles (1.25 us) before the burst can arrive. CLK may stop while VALID is
+high, and EN falling still puts the macro to sleep.
+
+## Hysteresis codes
+
+The code on HYS1 HYS0 switches trims in the comparator's load. Each step moves the rising trip
+point VR by about the same amount and leaves the falling trip point VF in place. Code 01 is the
+default, and every whole-circuit row is judged at it. The trip points are those of REF - DET on a
+1 mV/us ramp (trip bench), and a slower ramp gives a slightly narrower window.
+
+{{hysteresis trip_fall trip_rise trip_window default=1}}
+
+The trip points against temperature at tt come from `signoff sim signoff/hazewake.toml trip
+--corner tt --samples 0 --at temp=-20,27,70` (extracted core, schematic bias), which
+`make datasheet` runs. The plot's title names the commit.
+
+{{image doc/trip_temp.png | VF and VR against temperature for each hysteresis code, tt}}
+
+## Electrical characteristics
+
+Every line is one row of the specification or of the project, as signoff judged it. Min and max
+are taken over the corners, and over the row's own conditions where it has them. Typ is the tt
+corner's figure, and where tt has two (the two windows of the wake bench, for example) both ends
+are shown. A mismatch row gives the spread of its samples and has no typical figure. The view
+says what was simulated: "extracted" is the drawn core as signoff extracts it, and the blocks
+that are not drawn yet are schematics.
+
+{{characteristics
+function | One clean pulse per -30 dBm burst, two wake windows (1 = yes)
+detect_m36_stretch | One clean pulse per -36 dBm burst (stretch)
+detect_rise | OUT rise after a -30 dBm burst starts
+detect_rise_mismatch | OUT rise after a -30 dBm burst starts
+detect_fall | OUT fall after a -30 dBm burst ends
+detect_fall_mismatch | OUT fall after a -30 dBm burst ends
+det_burst | DET's drop under a -30 dBm burst
+strong_pulse | Pulses for one -10 dBm burst
+strong_rise | OUT rise after a -10 dBm burst starts
+strong_fall | OUT fall after a -10 dBm burst ends
+strong_rf_stress | Largest device voltage in the RF stage under a -10 dBm burst
+no_false_edge | OUT edges with no input in 200 us
+no_false_edge_mismatch | OUT edges with no input in 200 us
+supply_step | Largest REF - DET across a 20 mV step on VDDA in 100 ns
+supply_step_mismatch | Largest REF - DET across the supply step
+enable_to_valid | EN to VALID, comparator input settled to 1 mV
+sleep_without_clock | EN fall to VALID fall with CLK stopped
+bias_startup | Bias start-up to 0.1% of its current
+wake_zero_error | REF - DET at the end of ZERO, whole circuit
+refhold_injection | Switch injection on REF
+hold_droop | Held reference droop over 200 us
+trip_fall hys=1 | Falling trip point VF, every code (typ at 01)
+trip_rise hys=1 | Rising trip point VR, every code (typ at 01)
+trip_window hys=1 | Window VR - VF, every code (typ at 01)
+trip_fall_mismatch | VF at code 01, 3 sigma
+trip_rise_mismatch | VR at code 01, 3 sigma
+trip_window_mismatch | Window at code 01, 3 sigma
+trip_fall_hot_low_supply | VF at 1.62 V and 70 C
+trip_rise_hot_low_supply | VR at 1.62 V and 70 C
+commonmode_fall | VF with DET at the ends of its window
+commonmode_rise | VR with DET at the ends of its window
+det_level | DET's idle level
+det_level_hot_low_supply | DET's idle level at 1.62 V and 70 C
+rf_gain | RF stage gain at 1.9 GHz, M1's gate to the detector's input
+sleep_current | Analog sleep current
+active_current | Active current at 1.8 V and 27 C
+noise_total | Rms noise at the comparator input, an estimate from .noise (the comparator's own part on a schematic copy)
+}}
+
+## RF stage
+
+The RF stage's gain against frequency at the three corners comes from `signoff sim
+signoff/hazewake.toml rfgain --corner tt,ss_cold,ff_hot --samples 0` (extracted core as the
+load, schematic bias and RF stage), which `make datasheet` runs. The tank is centred between the
+capacitor corners, so its peak moves below 1.9 GHz at ss_cold and above it at ff_hot.
+
+{{image doc/rfgain.png | RF stage gain against frequency at tt, ss_cold and ff_hot}}
+
+## Waveforms and layout
+
+The wake bench at tt with a -30 dBm burst (`make wake`, extracted core, schematic bias and RF
+stage) shows the two wake windows, ZERO, VALID and OUT, and REF and DET.
+
+{{image doc/wake_tt.png | Wake bench at tt, -30 dBm}}
+
+The drawn core, hzw_core, as `make layout` draws it:
+
+{{image doc/hzw_core_layout.png | hzw_core layout}}
+
+## Frame error rate
+
+The frame error rate comes from the envelope model with its parameters from block simulations at
+each corner (`make fer`), not from the transistors.
+
+{{include records/fer.md}}
+
+{{image doc/fer.png | Frame error rate against burst level}}
+
+## Open limits
+
+The rows below are not met yet, or their bench is not built yet. Each stands in signoff/pending
+with its reason, so a whole run ends in SIGNOFF OPEN and not in SIGNOFF PASS while any remains.
+
+{{open}}
+
+The pending list also names the parts still to be built, and the misses at the crossed corners
+of the supply, temperature and passive ranges, which are recorded in records/crossings.md.
