@@ -132,7 +132,8 @@ def write_table(path, rows, corners, levels, windows, command, seed, runs):
              "",
              f"Made by `{command}` with tools/fer.py, which writes this file and doc/fer.png. "
              f"Each level runs {windows} beacon windows on model/hzw_env.va, whose parameters come "
-             "from the model bench's block simulations at the corner (" + ", ".join(runs) + "). "
+             "from the model bench's block simulations at the corner, on the drawn core extracted with "
+             "the bias and RF stage as schematics (" + ", ".join(runs) + "). "
              "A frame is an error when its window gives anything but one clean pulse: one rise "
              "within 1 us of the burst's start and one fall within 1 us of its end. Each window is "
              "182 us of EN with a 2 us burst in its middle. Noise is an estimate: DET's density from "

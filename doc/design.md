@@ -192,3 +192,7 @@ through a square law at zero input, so it enters before the model's DET pole, wi
 that .noise gives at DET divided by that pole. The RF stage's input noise at 1.9 GHz goes onto the
 envelope in phase and in quadrature. `tools/fer.py` draws both from seeded Gaussian noise at
 25 MHz, and `make fer` runs 1000 beacon windows at each level (records/fer.md, doc/fer.png).
+No frame is lost from -34 dBm up at tt and from -32 dBm up at ss_cold, and every frame is missed
+2 dB below those levels. At the edge a frame fails by a late rise rather than a false edge: at
+-35 dBm at tt, 34 of 1000 rise more than 1 us after the burst starts. The noise is about 40 times
+smaller than the trip points, so the steps are as steep as the noiseless sensitivity's.
