@@ -159,13 +159,16 @@ class Run:
 
     def view(self, name, values, given=None):
         kinds = sorted({value.netlist for value in values})
-        if given and kinds and kinds != ["configured"]:
-            raise DatasheetError(f"row {name}: view= is only for a bench's own netlist, and this one reads "
-                                 f"{spoken(kinds)}")
+        if given and kinds and not set(kinds) <= {"configured", "schematic"}:
+            raise DatasheetError(f"row {name}: view= is only for a bench's own netlist or a command on the "
+                                 f"cells, and this one reads {spoken(kinds)}")
         views = []
         for kind in kinds:
             if kind == "layout":
                 views.append("extracted")
+            elif kind == "schematic" and given:
+                # a command bench on the cells, such as the model's: its own words, then the cells' view
+                views.append(f"{given.replace('_', ' ')} ({self.schematic_view(records.bench_of(self.config.row(name)))})")
             elif kind == "schematic":
                 views.append(self.schematic_view(records.bench_of(self.config.row(name))))
             elif kind == "configured":

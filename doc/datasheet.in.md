@@ -148,9 +148,9 @@ rf_gain | RF stage gain at 1.9 GHz, M1's gate to the detector's input
 sleep_current | Analog sleep current
 active_current | Active current at 1.8 V and 27 C
 noise_total | Rms noise at the comparator input, an estimate from .noise (the comparator's own part on a schematic copy)
-model_agreement view=model_against_extracted_core | Envelope model's delay after a -30 dBm burst against the transistors'
-model_fit view=model_from_extracted_core | Envelope model's square law against DET's drop at -36, -30 and -24 dBm
-model_sensitivity view=model_from_extracted_core | Envelope model's lowest level for one clean pulse, noiseless
+model_agreement view=model_against_transistors | Envelope model's delay after a -30 dBm burst against the transistors'
+model_fit view=model_from_block_simulations | Envelope model's square law against DET's drop at -36, -30 and -24 dBm
+model_sensitivity view=model_from_block_simulations | Envelope model's lowest level for one clean pulse, noiseless
 sequencer_bench view=RTL | Sequencer testbench failures, reset test included
 sequencer_unknowns view=RTL | Sequencer outputs unknown after reset
 sequencer_route view=routed_sequencer | Sequencer routing violations

@@ -194,5 +194,5 @@ envelope in phase and in quadrature. `tools/fer.py` draws both from seeded Gauss
 25 MHz, and `make fer` runs 1000 beacon windows at each level (records/fer.md, doc/fer.png).
 No frame is lost from -34 dBm up at tt and from -32 dBm up at ss_cold, and every frame is missed
 2 dB below those levels. At the edge a frame fails by a late rise rather than a false edge: at
--35 dBm at tt, 34 of 1000 rise more than 1 us after the burst starts. The noise is about 40 times
+-35 dBm at tt, 34 of 1000 rise more than 1 us after the burst starts. The noise is 25 to 40 times
 smaller than the trip points, so the steps are as steep as the noiseless sensitivity's.
