@@ -217,8 +217,12 @@ Review of the design as built
        part that is frozen) and the comparator's input-referred noise, and sums them; it also
        checks that a poly resistor makes 4kTR of noise. The figure is an estimate: devices are
        silent in transient. The total is 1.15 to 1.30 mV (extracted core), over 1 mV, mostly
-       flicker noise of MD and its replica; no change is made yet, because a larger MD would take
-       signal that ``det_burst`` can not spare. Listed in ``signoff/pending``.
+       flicker noise of MD and its replica. Three attempts are recorded in ``doc/failures.md``.
+       The third (a larger MD and replica with scaled capacitors and RL, RG at 2 kohm) met 1 mV
+       extracted, but took the fall after a -10 dBm burst at ss_cold to 0.995 us and DET's drop at
+       ss_cold to 104 mV, so it was not kept. The trip points lie 20 to 36 times the noise away from the
+       idle input, and the model's frame error rate (``records/fer.md``) shows no noise-made
+       error. Open in ``signoff/pending``.
      - Bench ``noise``, rows ``noise_total`` (1 mV rms at every corner, open) and ``noise_poly``.
    * - B6
      - ``make setup`` installed into the system Python, which a fresh Debian machine refuses.

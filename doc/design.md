@@ -123,8 +123,12 @@ The noise bench integrates `.noise` at DET in hold, at REF with the switch close
 capacitor keeps as ZERO ends) and the comparator's input-referred noise. The total at the
 comparator input is 1.15 to 1.30 mV rms, an estimate, over the project's 1 mV. Most of it is
 flicker noise of MD and of its bias replica, which reaches DET multiplied by gm*RL. A larger MD
-would cut it, but its gate would load Cc and take signal that det_burst can not spare. The
-signal still sits about 20 sigma of this noise above VF.
+would cut it, but its gate would load Cc and take signal that det_burst can not spare. Three
+attempts are recorded in `doc/failures.md`. The third met 1 mV on the extracted core with twelve
+fingers of 5/0.8 in MD and its replica, 1 pF for Cc, 20 kohm for RL and 2 kohm for RG, but it
+left the fall after a -10 dBm burst at ss_cold at 0.995 us and DET's drop there at 104 mV, so
+the design keeps its margins and the row stays open. VF still lies about 20 times this noise
+above the idle input.
 
 ## Layout
 
@@ -194,5 +198,5 @@ envelope in phase and in quadrature. `tools/fer.py` draws both from seeded Gauss
 25 MHz, and `make fer` runs 1000 beacon windows at each level (records/fer.md, doc/fer.png).
 No frame is lost from -34 dBm up at tt and from -32 dBm up at ss_cold, and every frame is missed
 2 dB below those levels. At the edge a frame fails by a late rise rather than a false edge: at
--35 dBm at tt, 34 of 1000 rise more than 1 us after the burst starts. The noise is 25 to 40 times
-smaller than the trip points, so the steps are as steep as the noiseless sensitivity's.
+-35 dBm at tt, 34 of 1000 rise more than 1 us after the burst starts. The trip points lie 20 to 36
+times the noise away from the idle input, so the steps are as steep as the noiseless sensitivity's.

@@ -82,10 +82,73 @@ schematic, in `signoff sim` runs of the bench named.
 - **The extracted core detuned the tank by 1.2% (rfgain).** The core's TANK wiring and Cc's
   plates add about 20 fF, and the peak moved from 1.94 to 1.92 GHz at tt; DET's drop at ss_cold
   fell to 96 mV. XCT went from 18.8 to 18.6 um to put the peak back.
-- **Noise at the comparator input is 1.15 to 1.30 mV rms (noise, extracted core), against
-  1 mV.** Most of DET's 0.96 mV in hold is flicker noise of MD and of its bias replica, which
-  gm*RL carries onto DET. Four times the gate area would halve it, but MD's gate would then load
-  Cc and cost 1.5 dB of signal. Open, and listed in signoff/pending.
+- **Noise at the comparator input is 1.15 to 1.30 mV rms (noise, extracted core), against 1 mV.** A
+  scratch copy of the noise bench that prints each device's share gives, of DET's 0.98 mV in hold
+  at tt (schematic): flicker noise of MD 0.57 mV and of its bias replica 0.54 mV, and thermal noise
+  of RG 0.32 mV and of the replica's RGR 0.30 mV. All of it reaches DET through gm*RL, and REF's
+  frozen part splits the same way. Four times the gate area alone (eight fingers of 5/1) brought
+  the total to 0.93, 0.82 and 1.02 mV at tt, ss_cold and ff_hot, but DET's drop on a scratch -30
+  dBm transient fell by more than half. The larger gate divides the RF voltage with Cc and with CS,
+  and pulls the tank down to 1.86 GHz. Note that such scratch transients need Gear or a 10 ps step:
+  trapezoidal at 25 ps read the drop at tt as 217 mV where those gave 148 and 149 mV. Three
+  attempts, none kept:
+  1. MD and its replica went from four fingers of 5/0.5 to twelve of 5/0.8 (10 to 48 um2), with the
+     footers and headers in fingers of the same size. Cc and CCR went from 0.5 to 1 pF, CS from 0.5
+     to 3.2 pF (the 0.5 pF took 10% of the signal even with the old MD), and XCT from 18.6 to 16.5
+     um to keep the peak at 1.96 GHz on the schematic. CV must equal the two Cc, so it went to 2
+     pF, and RL went to 62 squares (20 kohm), so that RL (CV + CH) stays at 82 ns. Each branch then
+     draws 55 uA at gm/ID 18. On the schematic, the noise bench (build/att1_noise) gave 0.88, 0.77
+     and 0.97 mV at tt, ss_cold and ff_hot. The wake bench (build/att1_wake) gave a drop of 186,
+     150 and 125 mV, rise 0.28, 0.41 and 0.25 us, fall 0.49, 0.72 and 0.33 us, zero errors under
+     0.11 mV, frame_ok = 1 and 1.14 mA at tt. rfgain gave 16.4, 14.9 and 15.7 dB, quiet at most
+     0.92 mV with no false edge, and refhold and the bias start-up were met (build/att1_blocks).
+     After a -10 dBm burst OUT fell within 0.60, 0.85 and 0.43 us, and hzw_rf's largest device
+     voltage stayed at 1.976 V at ff_hot (strong, build/att1_trip). The drawn core passed DRC and
+     LVS at 177.2 by 132.1 um. It failed on the replica's loop. det_loop_settling read 15 to 19%
+     against 5%, because RGR now drives 1.24 pF (CCR and the larger gate) and its pole falls near
+     the loop's crossover. The trip bench also lost VR at ff_hot, and at 1.62 V and 70 C at tt and
+     ff_hot. Its ramp enters DET through 270 kohm, which with RL at 20 kohm moves DET by only 50 to
+     56 mV. For the same reason the refhold bench's 108 kohm pull reached only 0.75 V of DET's
+     window. Not kept.
+  2. CB (NB_DET to VSS) went from 1 to 3 pF on top of the first attempt. The loop's crossover is
+     about gm over the capacitance on NB_DET, 1 mS over CB and MD's gate network (1 + 1.24 pF), or
+     70 MHz, against RGR's pole at 32 MHz. At 3 pF the crossover falls to 37 MHz. The bias bench
+     (build/att2_bias) still read 10.4, 9.5 and 9.9% at tt, ss_cold and ff_hot against 5%, and
+     more would take a 6 pF plate. Noise was unchanged (0.88, 0.77 and 0.97 mV, build/att2_noise).
+     Not kept, and the other benches were not run on it.
+  3. RG and RGR went from 4 to 2 kohm (L = 7.4 to 3.2), with CB back at 1 pF and everything else as
+     in the first attempt. RGR's pole moves to 63 MHz, and above it RG's branch loads NB_DET with
+     2 kohm, which damps the loop. RG's and RGR's noise at DET goes as the square root of their
+     value, so their shares fall from about 0.30 to 0.21 mV each. The ramp of the trip bench now
+     enters DET through 200 kohm (ten times RL), and the pulls of the refhold and droop benches
+     through 80 kohm (four times RL), so each moves DET as far as before. On the schematic, noise
+     (build/att3_noise) gave 0.80, 0.70 and 0.87 mV at tt, ss_cold and ff_hot, and the replica's
+     loop no longer overshoots (build/att3_bias), with start-up in 0.16, 0.26 and 0.10 us. The
+     lower RG loads the tank, so the gain fell to 15.6, 14.1 and 15.2 dB (build/att3_rfgain), and
+     DET's drop to 155, 129 and 110 mV (build/att3_wake), with rise 0.30, 0.42 and 0.27 us, fall
+     0.48, 0.71 and 0.32 us, zero errors under 0.1 mV, frame_ok = 1 and 1.14 mA at tt. In the trip
+     bench (build/att3_trip) VF runs from 24.8 to 34.1 mV and VR from 36.5 to 48.8 mV over every
+     code, and at 1.62 V and 70 C DET sits at 0.62 to 0.63 V with VF 32.5 to 33.1 and VR 46.1 to
+     46.6 mV. The quiet bench gave at most 0.92 mV across the supply step with no false edge, refhold
+     zero errors under 0.04 mV, commonmode VF 27.7 to 37.2 and VR 37.3 to 47.7 mV, and droop 0.23
+     to 0.51 mV. After a -10 dBm burst OUT fell within 0.59, 0.85 and 0.43 us, and hzw_rf's largest
+     device voltage stayed at 1.976 V at ff_hot (strong). Every row was met on the schematic, so
+     the drawn core took the shorter RG, passed DRC and LVS at 177.2 by 132.1 um
+     (`signoff run signoff/hzw_core.toml`, SIGNOFF PASS). On the extracted core (build/att3x_*)
+     noise gave 0.78, 0.69 and 0.85 mV and every row was met at its corners, two with little
+     room. DET's drop at ss_cold is 104 mV, and after a -10 dBm burst OUT falls in 0.99 us at
+     ss_cold (strong, against 1 us, 0.94 us before). In mismatch, 30 trip samples put VF at or
+     above 20.7 mV at ss_cold and VR at or below 45.4 mV at tt (3 sigma), and 10 quiet samples at
+     tt gave no false edge and at most 0.91 mV across the supply step. Of the wake bench's 10
+     samples at tt only the first three were run: frame_ok = 1, drop 118 to 186 mV, rise under
+     0.50 us and fall under 0.64 us. Not kept. It buys 0.4 mV of noise, which no frame needs
+     (the trip points lie 20 to 36 times the noise away from the idle input, and the model's frame
+     error rate shows no noise-made error), with the margins of the rows that carry the signal: the fall
+     after a -10 dBm burst at ss_cold goes to 0.995 us against 1 us, DET's drop at ss_cold to
+     104 mV against 100, hzw_rf's largest device voltage to 1.978 V against 1.98, and DET at
+     1.62 V and 70 C to 0.619 V against 0.6. The lower RG, which the loop needs with the larger
+     MD, is what costs the signal. The netlists and layout stay as they were, and noise_total
+     stays open at 1.24, 1.15 and 1.30 mV.
 
 ## Comparator resizing
 
