@@ -48,6 +48,10 @@ blocks; "schematic" has no drawn block in it.
 | -10 dBm burst: largest device voltage in hzw_rf (1.98 V, project's row) | extracted | 1.93 V | 1.72 V | 1.98 V (1.976) |
 | noise at the comparator input, estimate from .noise (1 mV, project's row, open) | extracted | 1.24 mV | 1.15 mV | 1.30 mV |
 | detection at -36 dBm (stretch) | extracted | missed | missed | missed |
+| envelope model's rise after a -30 dBm burst against the transistors' (25%, at tt) | model, and extracted | 3.9% (0.374 and 0.389 us) | | |
+| envelope model's noiseless sensitivity (-30 dBm, project's row) | model | -35.2 dBm | -32.5 dBm | -33.8 dBm |
+| sequencer testbench failures, and outputs unknown after reset (0) | RTL in Icarus | 0, 0 | | |
+| sequencer after the stock flow: routing violations (0), worst setup and hold slack at the slow and fast Liberty with 5% derate (0 ns) | routed | 0, 9.35 ns, 0.19 ns | | |
 
 In mismatch (10 samples at tt) the rise stays under 0.50 us and the fall under 0.67 us, and no
 sample at any corner gives a false edge in the quiet window or lifts REF - DET over 1.03 mV across
@@ -63,6 +67,16 @@ ss_cold and ff_hot (`records/sensitivity.md`). At the crossings of the supply an
 ranges and the passives' corners every block works and every window gives one clean pulse
 (`records/crossings.md`); DET's drop falls to 93 to 99 mV at three of them, and at tt with the
 resistors low the macro draws 1.43 mA.
+
+The model's figures come from the model bench, a command that takes the model's parameters from
+block simulations of the extracted core at the same corner and then runs one burst on the model
+and on the transistors. Over 1000 beacon windows with noise, the model loses no frame from -34 dBm
+up at tt and from -32 dBm up at ss_cold (`records/fer.md`, `make fer`). Three planted faults are
+caught in the run: the bias's start-up injector left open (bias_startup), ZERO held 15 cycles
+(sequencer_bench), and the tank capacitor sized for the 2.4 GHz band, which moves the model's
+sensitivity to between -29.7 and -26.0 dBm over the corners (model_sensitivity). A fourth, in the drawn core's layout, is in
+`signoff/hzw_core.toml`. The datasheet for users of the macro is `doc/datasheet.md`, made by
+`make datasheet` from a whole run.
 
 The waveforms of the wake bench at tt in that run are in `doc/wake_tt.png`, drawn by
 `tools/plot_wake.py` from the bench's own output, and the drawn core is in

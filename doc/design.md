@@ -187,8 +187,9 @@ In `signoff sim signoff/hazewake.toml model --corner tt,ss_cold,ff_hot` the mode
 At ss_cold the model is 12% fast, because one time constant fitted at 160 mV of overdrive is too
 short for the 90 mV that a -30 dBm burst gives there. The row model_agreement holds tt to 25%.
 The model's noiseless sensitivity is -35.2, -32.5 and -33.8 dBm at tt, ss_cold and ff_hot (row
-model_sensitivity, -30 dBm), which a tank capacitor sized for the 2.4 GHz band moves to -27.9 dBm
-at tt (the planted fault tank_cap_wrong_band).
+model_sensitivity, -30 dBm), which a tank capacitor sized for the 2.4 GHz band moves to -29.7 to
+-26.0 dBm over the corners (the planted fault tank_cap_wrong_band, in the faults check of
+`signoff run signoff/hazewake.toml`).
 
 Devices are silent in transient, so the model's noise is added as sampled waveforms, and the
 result is an estimate. DET's own noise, mostly flicker of MD and its replica, cannot be referred
