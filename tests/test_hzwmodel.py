@@ -1,7 +1,6 @@
 import math
 import pathlib
 import sys
-import tempfile
 import unittest
 
 import numpy as np
@@ -89,54 +88,43 @@ class Fits(unittest.TestCase):
             hm.fit_square_law([0.01, 0.02], [0.1, -0.2])
 
 
-class Crossings(unittest.TestCase):
-    def test_rise_and_fall_in_order(self):
-        time, out = pulse(1.5e-6, 3.5e-6)
-        edges = hm.crossings(time, out, 0.9)
-        self.assertEqual([sign for _, sign in edges], [1, -1])
-        self.assertAlmostEqual(edges[0][0], 1.4995e-6, delta=1e-9)
-        self.assertAlmostEqual(edges[1][0], 3.4995e-6, delta=1e-9)
-
-    def test_interpolates(self):
-        edges = hm.crossings([0, 1, 2], [0, 1, 3], 2)
-        self.assertEqual(edges, [(1.5, 1)])
-
-
 class PulseCheck(unittest.TestCase):
     def test_clean_pulse(self):
-        time, out = pulse(1.9e-6, 4.0e-6)
-        check = hm.pulse_check(time, out, 0.9, 1.5e-6, 3.5e-6)
+        # a 1 ns ramp each way, so the edges fall between samples
+        time = np.arange(0, 5e-6, 1e-9)
+        out = np.clip((time - 1.8995e-6)/1e-9, 0, 1)*np.clip((4.0005e-6 - time)/1e-9, 0, 1)*1.8
+        check = hm.pulse_check(time, out, 1.8, 1.5e-6, 3.5e-6)
         self.assertTrue(check["ok"])
         self.assertAlmostEqual(check["rise_delay"], 0.4e-6, delta=2e-9)
         self.assertAlmostEqual(check["fall_delay"], 0.5e-6, delta=2e-9)
 
     def test_late_fall_fails(self):
         time, out = pulse(1.9e-6, 4.6e-6)
-        self.assertFalse(hm.pulse_check(time, out, 0.9, 1.5e-6, 3.5e-6)["ok"])
+        self.assertFalse(hm.pulse_check(time, out, 1.8, 1.5e-6, 3.5e-6)["ok"])
 
     def test_early_rise_fails(self):
         time, out = pulse(1.3e-6, 4.0e-6)
-        self.assertFalse(hm.pulse_check(time, out, 0.9, 1.5e-6, 3.5e-6)["ok"])
+        self.assertFalse(hm.pulse_check(time, out, 1.8, 1.5e-6, 3.5e-6)["ok"])
 
     def test_second_pulse_fails(self):
         time, out = pulse(1.9e-6, 4.0e-6, stop=8e-6)
         out[(time > 6e-6) & (time < 6.5e-6)] = 1.8
-        check = hm.pulse_check(time, out, 0.9, 1.5e-6, 3.5e-6)
+        check = hm.pulse_check(time, out, 1.8, 1.5e-6, 3.5e-6)
         self.assertFalse(check["ok"])
         self.assertEqual((check["rises"], check["falls"]), (2, 2))
 
     def test_no_pulse_fails(self):
         time = np.arange(0, 5e-6, 1e-9)
-        check = hm.pulse_check(time, np.zeros_like(time), 0.9, 1.5e-6, 3.5e-6)
+        check = hm.pulse_check(time, np.zeros_like(time), 1.8, 1.5e-6, 3.5e-6)
         self.assertFalse(check["ok"])
         self.assertEqual(fer.error_kind(check), "missed")
 
     def test_error_kinds_and_count(self):
-        clean = hm.pulse_check(*pulse(1.9e-6, 4.0e-6), 0.9, 1.5e-6, 3.5e-6)
-        late = hm.pulse_check(*pulse(1.9e-6, 4.7e-6), 0.9, 1.5e-6, 3.5e-6)
+        clean = hm.pulse_check(*pulse(1.9e-6, 4.0e-6), 1.8, 1.5e-6, 3.5e-6)
+        late = hm.pulse_check(*pulse(1.9e-6, 4.7e-6), 1.8, 1.5e-6, 3.5e-6)
         time, out = pulse(1.9e-6, 4.0e-6)
         out[(time > 2.5e-6) & (time < 2.6e-6)] = 0
-        extra = hm.pulse_check(time, out, 0.9, 1.5e-6, 3.5e-6)
+        extra = hm.pulse_check(time, out, 1.8, 1.5e-6, 3.5e-6)
         self.assertEqual(fer.error_kind(late), "late")
         self.assertEqual(fer.error_kind(extra), "extra edges")
         self.assertEqual(fer.frame_errors([clean, late, clean, extra]),

@@ -12,9 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import hzwmodel as hm  # noqa: E402
+from model_bench import SPICEINIT, model_card  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 # one beacon window: EN for 182 us, then 2 us asleep; times from EN's rise
 WINDOW = 182e-6
@@ -72,9 +71,6 @@ def run_chunk(task):
     vdd = params["vdd"]
     amplitude = params["gate_per_emf"]*hm.emf_peak(dbm)
     enable, zero, release, burst = window_sources(count, vdd, amplitude)
-    card = " ".join(f"{name}={params[name]:.6g}" for name in
-                    ("rf_gain", "tank_sat", "det_k", "det_sat", "det_idle", "det_r", "det_c", "hold_c",
-                     "switch_g", "inj_c", "leak_i", "trip_fall", "trip_rise", "tau_rise", "tau_fall", "vdd"))
     deck = (f"frame error rate, {dbm} dBm\n"
             "anoise %v([noisei envq vn]) noisefile\n"
             ".model noisefile filesource (file=\"noise.txt\" amploffset=[0 0 0] amplscale=[1 1 1] "
@@ -82,7 +78,7 @@ def run_chunk(task):
             f"VBURST envi noisei {burst}\n"
             f"VEN en 0 {enable}\nVZERO zero 0 {zero}\nVREL rel 0 {release}\n"
             "N1 envi envq vn en zero rel out det ref hzwenv\n"
-            f".model hzwenv hzw_env {card}\n"
+            + model_card(params) +
             ".control\npre_osdi hzw_env.osdi\n"
             f"tran 10n {count*PERIOD:.9g} 0 20n\n"
             "set wr_singlescale\nwrdata out.txt v(out)\n.endc\n.end\n")
@@ -102,7 +98,7 @@ def run_chunk(task):
     for i in range(count):
         base = i*PERIOD
         inside = (time >= base) & (time < base + PERIOD)
-        results.append(hm.pulse_check(time[inside], out[inside], vdd/2,
+        results.append(hm.pulse_check(time[inside], out[inside], vdd,
                                       base + BURST_START, base + BURST_END))
     return results
 

@@ -1,8 +1,13 @@
 """Fits, waveform checks and noise for the envelope model of hazewake."""
 import math
+import pathlib
 import re
+import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import hzwmeasure  # noqa: E402
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -90,25 +95,13 @@ def square_law(a, k, sat):
     return power/(1 + power/sat)
 
 
-def crossings(time, value, level):
-    """Times where value crosses level, linearly interpolated, with +1 rising and -1 falling."""
-    time = np.asarray(time, float)
-    above = np.asarray(value, float) > level
-    result = []
-    for i in np.nonzero(above[1:] != above[:-1])[0]:
-        v0, v1 = value[i], value[i + 1]
-        t = time[i] + (level - v0)*(time[i + 1] - time[i])/(v1 - v0)
-        result.append((float(t), 1 if above[i + 1] else -1))
-    return result
-
-
-def pulse_check(time, out, level, start, end, limit=1e-6, early=62.5e-9):
+def pulse_check(time, out, supply, start, end, limit=1e-6, early=62.5e-9):
     """One clean pulse: one rise within limit of start, one fall within limit of end, nothing else.
 
-    early lets the rise come before the envelope's 50% point, by up to the first half of its edge."""
-    edges = crossings(time, out, level)
-    rises = [t for t, sign in edges if sign > 0]
-    falls = [t for t, sign in edges if sign < 0]
+    Edges are the wake bench's own, at half the supply between thresholds at 30% and 70%. early
+    lets the rise come before the envelope's 50% point, by up to the first half of its edge."""
+    found = hzwmeasure.digital_edges(np.asarray(time, float), np.asarray(out, float), supply)
+    rises, falls = hzwmeasure.rises(found), hzwmeasure.falls(found)
     result = {"rises": len(rises), "falls": len(falls), "rise_delay": None, "fall_delay": None}
     if rises:
         result["rise_delay"] = rises[0] - start

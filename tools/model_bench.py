@@ -5,13 +5,13 @@ import json
 import math
 import os
 import pathlib
-import shutil
 import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import hzwmeasure  # noqa: E402
 import hzwmodel as hm  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -131,7 +131,7 @@ def model_burst(work, params, dbm):
     text = model_deck(f"model burst at {dbm:.2f} dBm", params, sources, "4.7u", "2n")
     run_deck(work, "model_burst", text, [])
     time, out, det, _ = hm.read_columns(work/"model_out.txt", 4)
-    check = hm.pulse_check(time, out, params["vdd"]/2, BURST_START, BURST_END)
+    check = hm.pulse_check(time, out, params["vdd"], BURST_START, BURST_END)
     before = det[(time > 1.3e-6) & (time < 1.4e-6)].mean()
     during = det[(time > 3.3e-6) & (time < 3.4e-6)].mean()
     check["drop"] = before - during
@@ -149,10 +149,11 @@ def comparator_fit(work, params, comparator):
     sources = ("VENVI envi 0 0\nVENVQ envq 0 0\nVN vn 0 0\n"
                f"VDET det 0 {params['det_idle']}\nBREF ref 0 V = v(det) + v(step)\n"
                f"VSTEP step 0 pwl(0 {refdet[0]:.6g} {points})\n")
-    edges = hm.crossings(time, refdet, params["trip_rise"])
-    rise_in = next(t for t, sign in edges if sign > 0)
-    edges = hm.crossings(time, refdet, params["trip_fall"])
-    fall_in = next(t for t, sign in edges if sign < 0 and t > rise_in)
+    # the input's crossings of the trip points, with no hysteresis of their own
+    level = params["trip_rise"]
+    rise_in = hzwmeasure.rises(hzwmeasure.edges(time, refdet, level, level))[0]
+    level = params["trip_fall"]
+    fall_in = next(t for t in hzwmeasure.falls(hzwmeasure.edges(time, refdet, level, level)) if t > rise_in)
     target_rise = comparator["cmp_rise_ns"]*1e-9
     target_fall = comparator["cmp_fall_ns"]*1e-9
 
@@ -161,9 +162,8 @@ def comparator_fit(work, params, comparator):
         text = model_deck("model comparator step", trial, sources, f"{time[-1]:.6g}", "2n", zero=False)
         run_deck(work, "model_comparator", text, [])
         t, out, _, _ = hm.read_columns(work/"model_out.txt", 4)
-        edges = hm.crossings(t, out, vdd/2)
-        rises = [e for e, sign in edges if sign > 0]
-        falls = [e for e, sign in edges if sign < 0]
+        found = hzwmeasure.digital_edges(t, out, vdd)
+        rises, falls = hzwmeasure.rises(found), hzwmeasure.falls(found)
         if len(rises) > 1 or len(falls) > 1:
             raise hm.ModelError("the model comparator gave more than one pulse on the step")
         # a pulse too slow to finish within the run counts as an endless delay
@@ -247,6 +247,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (hm.ModelError, KeyError, StopIteration) as error:
+    except (hm.ModelError, hzwmeasure.MeasureError, KeyError, StopIteration, IndexError) as error:
         print(f"model bench: {error!r}", file=sys.stderr)
         sys.exit(1)

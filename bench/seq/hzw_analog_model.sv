@@ -71,7 +71,7 @@ module hzw_analog_model #(
     end
 
     // Every check waits 100 ps before it reads its inputs. Flops that clear in the same time step
-    // update one after another, and the brief overlap between them is not a sequence error.
+    // update one after another, and the short overlap between them is not a sequence error.
     localparam real SETTLE_NS = 0.1;
 
     wire zero_without_bias = ZERO && !BIAS_EN;

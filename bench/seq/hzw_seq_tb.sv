@@ -174,17 +174,22 @@ module hzw_seq_tb;
         expect_sleep("EN low", 2);
     endtask
 
+    // every output cleared with no clock edge since the clearing input fell
+    task automatic check_cleared(input string what, input string pin, input int edges_before);
+        #(SETTLE_NS);
+        check($sformatf("%s, %.0f ns after %s fell", what, SETTLE_NS, pin), SLEEP);
+        if (clock_edges != edges_before)
+            miss($sformatf("%s, expected no clock edge before the check, seen %0d", what,
+                           clock_edges - edges_before));
+    endtask
+
     // called at a falling clock edge
     task automatic drop_enable(input string what);
         int edges_before;
         #(EDGE_NS);
         edges_before = clock_edges;
         EN = 1'b0;
-        #(SETTLE_NS);
-        check($sformatf("%s, %.0f ns after EN fell", what, SETTLE_NS), SLEEP);
-        if (clock_edges != edges_before)
-            miss($sformatf("%s, expected no clock edge before the check, seen %0d", what,
-                           clock_edges - edges_before));
+        check_cleared(what, "EN", edges_before);
         expect_sleep(what, 4);
     endtask
 
@@ -194,11 +199,7 @@ module hzw_seq_tb;
         edges_before = clock_edges;
         RST_N = 1'b0;
         count_unknowns = 1'b1;
-        #(SETTLE_NS);
-        check($sformatf("%s, %.0f ns after RST_N fell", what, SETTLE_NS), SLEEP);
-        if (clock_edges != edges_before)
-            miss($sformatf("%s, expected no clock edge before the check, seen %0d", what,
-                           clock_edges - edges_before));
+        check_cleared(what, "RST_N", edges_before);
     endtask
 
     task automatic release_reset(input string what);
