@@ -128,7 +128,8 @@ def model_burst(work, params, dbm):
     amplitude = params["gate_per_emf"]*hm.emf_peak(dbm)
     sources = (f"VENVI envi 0 pwl(0 0 1.4375u 0 1.5625u {amplitude:.6g} 3.4375u {amplitude:.6g} "
                "3.5625u 0)\nVENVQ envq 0 0\nVN vn 0 0\n")
-    text = model_deck(f"model burst at {dbm:.2f} dBm", params, sources, "4.7u", "2n")
+    # 2.5 us after the burst, so that a slow fall after a strong burst gets through 30% of the supply
+    text = model_deck(f"model burst at {dbm:.2f} dBm", params, sources, "6u", "2n")
     run_deck(work, "model_burst", text, [])
     time, out, det, _ = hm.read_columns(work/"model_out.txt", 4)
     check = hm.pulse_check(time, out, params["vdd"], BURST_START, BURST_END)

@@ -39,4 +39,4 @@ Errors by kind (missed: no rise; extra edges: more than one rise or fall; late: 
 | ss_cold | -36 | 1000 | 0 | 0 |
 | ss_cold | -35 | 1000 | 0 | 0 |
 | ss_cold | -34 | 1000 | 0 | 0 |
-| ss_cold | -33 | 100 | 0 | 900 |
+| ss_cold | -33 | 740 | 0 | 260 |
