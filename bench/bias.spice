@@ -1,4 +1,5 @@
 * bias: constant-gm start-up from all nodes grounded and from the sleep state, with the real loads
+.include bench/include/hzw_tank.spice
 
 Vdd vdda 0 {vdd}
 Vbias vdda_bias 0 {vdd}
@@ -18,6 +19,7 @@ Xbias vdda_bias 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 * loads on the bias lines
 Rrf rfin 0 50
 Xrf vdda 0 rfin tank nb_rf nb_cas en hzw_rf
+Xtank vdda tank hzw_tank
 Xcore vdda 0 tank nb_det nb_cmp en en 0 vdda 0 out det ref hzw_core
 XLD out 0 0 vdda vdda load_y sky130_fd_sc_hd__buf_2
 

@@ -3,6 +3,7 @@ noise: rms noise at DET, in REF and at the comparator input, an estimate from .n
 
 .include spice/hzw_core.spice
 .include spice/hzw_comp.spice
+.include bench/include/hzw_tank.spice
 
 VDDA vdda 0 {vdd}
 
@@ -20,6 +21,7 @@ RSRC rfx rfin 50
 
 XBIAS vdda 0 bias_en nb_rf nb_cas nb_det nb_cmp hzw_bias
 XRF vdda 0 rfin tank nb_rf nb_cas bias_en hzw_rf
+XTANK vdda tank hzw_tank
 XCORE vdda 0 tank nb_det nb_cmp bias_en zero release vdda 0 out det ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 

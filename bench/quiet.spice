@@ -1,6 +1,7 @@
 quiet: the whole macro awake for 200 us with no input, and a 20 mV step on VDDA halfway
 .include bench/include/hzw_seq_cosim.spice
 .include spice/hzw_top.spice
+.include bench/include/hzw_tank.spice
 
 * VDDA steps up by 20 mV in 100 ns at 101 us
 VDDA vdda 0 pwl(0 {vdd} 101u {vdd} 101.1u {vdd+0.02})
@@ -22,11 +23,13 @@ XSEQ vddd 0 en clk rst_n bias_en zero release valid hzw_seq_harness
 * no input: RFIN sees its 50 ohm source at rest
 RSRC rfin 0 50
 
-XTOP vdda 0 rfin bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTANK vdda tank hzw_tank
 XLOAD out 0 0 vddd vddd outb sky130_fd_sc_hd__inv_1
 
 .save v(en) v(zero) v(valid) v(out) v(xtop.ref) v(xtop.det)
-.tran 10n 201.5u 0 30n
+* against 30 ns steps, 100 ns steps move REF - DET by 0.01 mV and save a quarter of the run
+.tran 10n 201.5u 0 100n
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,4 +1,5 @@
 * rfgain: RF stage gain, M1's gate to the detector's input, with its bias and the detector as load
+.include bench/include/hzw_tank.spice
 
 Vdd vdda 0 {vdd}
 Vrf vdda_rf 0 {vdd}
@@ -11,6 +12,7 @@ Rs src rfin 50
 
 Xbias vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 Xrf vdda_rf 0 rfin tank nb_rf nb_cas en hzw_rf
+Xtank vdda_rf tank hzw_tank
 Xcore vdda 0 tank nb_det nb_cmp en 0 0 vdda 0 out det ref hzw_core
 
 * estimated wiring of TANK between the stage and the detector

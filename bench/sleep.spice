@@ -1,6 +1,7 @@
 sleep: the whole macro after a wake window, analog supply current in sleep
 .include bench/include/hzw_seq_cosim.spice
 .include spice/hzw_top.spice
+.include bench/include/hzw_tank.spice
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -15,7 +16,8 @@ RRST rstx rst_n 1k
 
 XSEQ vddd 0 en clk rst_n bias_en zero release valid hzw_seq_harness
 RSRC rfin 0 50
-XTOP vdda 0 rfin bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTANK vdda tank hzw_tank
 XLOAD out 0 0 vddd vddd outb sky130_fd_sc_hd__inv_1
 
 .save v(out) i(vdda)

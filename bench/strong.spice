@@ -2,6 +2,7 @@ strong: a -10 dBm burst from a close neighbour, one pulse and the RF stage's dev
 .param pin_dbm = -10
 
 .include spice/hzw_top.spice
+.include bench/include/hzw_tank.spice
 
 VDDA vdda 0 {vdd}
 
@@ -13,22 +14,24 @@ RZERO zx zero 1k
 VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
 RREL rx release 1k
 
-* burst from 50 ohm, 1.5 to 3.5 us at the envelope's 50% points, 100 ns edges (10-90%)
-VENV env 0 pwl(0 0 1.4375u 0 1.5625u 1 3.4375u 1 3.5625u 0)
+* burst from 50 ohm, 1.5 to 2.5 us at the envelope's 50% points, 100 ns edges (10-90%)
+VENV env 0 pwl(0 0 1.4375u 0 1.5625u 1 2.4375u 1 2.5625u 0)
 VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
 
-XTOP vdda 0 rfin bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTANK vdda tank hzw_tank
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
-.save v(vdda) v(env) v(out) v(xtop.tank) v(xtop.nb_cas) v(bias_en) v(xtop.xrf.g) v(xtop.xrf.d1) v(xtop.xrf.s1)
+.save v(vdda) v(env) v(out) v(tank) v(xtop.nb_cas) v(bias_en) v(xtop.xrf.g) v(xtop.xrf.d1) v(xtop.xrf.s1)
 
 * At the default trtol of 7 the carrier gets 8 steps a cycle, and trapezoidal integration then
-* detunes the Q 8 tank: TANK's peak came out 0.15 V high at ff_hot. With trtol = 1 it gets about 20,
-* and against a run at 10 ps steps TANK reads 20 mV high and the delays agree within 2 ns.
-.option trtol=1
-.tran 10p 4.6u 0 10n
+* detunes the Q 8 tank: TANK's peak came out 0.15 V high at ff_hot. trtol = 2 gives about 17 steps
+* a cycle. Against trtol = 1 the delays agree within 3 ns and the row's stress within 3 mV, while
+* TANK's own peak, which no row reads, moves by 30 mV at ff_hot.
+.option trtol=2 klu
+.tran 10p 3.6u 0 10n
 .control
 run
 let vhalf = v(vdda)[0]/2
@@ -54,9 +57,9 @@ echo "fall_us = $&fall_us"
 let m1_vds = v(xtop.xrf.d1) - v(xtop.xrf.s1)
 let m1_vgs = v(xtop.xrf.g) - v(xtop.xrf.s1)
 let m1_vdg = v(xtop.xrf.d1) - v(xtop.xrf.g)
-let m2_vds = v(xtop.tank) - v(xtop.xrf.d1)
+let m2_vds = v(tank) - v(xtop.xrf.d1)
 let m2_vgs = v(xtop.nb_cas) - v(xtop.xrf.d1)
-let m2_vdg = v(xtop.tank) - v(xtop.nb_cas)
+let m2_vdg = v(tank) - v(xtop.nb_cas)
 let mf_vds = v(xtop.xrf.s1)
 let mf_vgs = v(bias_en) - v(xtop.xrf.s1)
 let mf_vdg = v(xtop.xrf.s1) - v(bias_en)
@@ -75,7 +78,7 @@ foreach name m1_vds m1_vgs m1_vdg m2_vds m2_vgs m2_vdg mf_vds mf_vgs mf_vdg
 end
 let rf_vmax = vecmax(stress)
 let rf_burst_vmax = vecmax(burst_stress)
-let tank_max_v = vecmax(v(xtop.tank))
+let tank_max_v = vecmax(v(tank))
 print rf_vmax rf_burst_vmax tank_max_v
 .endc
 .end

@@ -1,16 +1,21 @@
 wake: the whole macro, two wake windows with a burst each
-* Window 1's burst starts at VALID; window 2's after 4 us of quiet. Each burst lasts 2 us, and its
+* Window 1's burst starts at VALID; window 2's after 4 us of quiet. Each burst lasts 1 us, and its
 * envelope rises and falls in 100 ns (10-90%); start and end are its 50% points.
+* The carrier costs about 17 steps a cycle (XSPICE holds trtol at 1), so nearly all of the run is
+* spent inside the bursts. A burst of 1 us is as long as the rise row allows, and against bursts of
+* 2 us the rise, fall and valid times agree within 5 ns at tt and ss_cold (doc/design.md).
 .param pin_dbm = -30
 
 .include bench/include/hzw_seq_cosim.spice
 .include spice/hzw_top.spice
+.include bench/include/hzw_tank.spice
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 
 * enable, clock, reset through 1 kohm
-VEN enx 0 pwl(0 0 0.52u 0 0.522u {vddd} 5.25u {vddd} 5.252u 0 6.77u 0 6.772u {vddd} 15.5u {vddd} 15.502u 0)
+* window 2 opens 87 clock cycles after window 1, so both meet CLK at the same phase
+VEN enx 0 pwl(0 0 0.52u 0 0.522u {vddd} 4.25u {vddd} 4.252u 0 5.9575u 0 5.9595u {vddd} 13.6875u {vddd} 13.6895u 0)
 REN enx en 1k
 VCLK clkx 0 pulse(0 {vddd} 0 2n 2n 29.25n 62.5n)
 RCLK clkx clk 1k
@@ -20,16 +25,19 @@ RRST rstx rst_n 1k
 XSEQ vddd 0 en clk rst_n bias_en zero release valid hzw_seq_harness
 
 * burst from 50 ohm
-VENV env 0 pwl(0 0 1.6875u 0 1.8125u 1 3.6875u 1 3.8125u 0 11.9375u 0 12.0625u 1 13.9375u 1 14.0625u 0)
+VENV env 0 pwl(0 0 1.6875u 0 1.8125u 1 2.6875u 1 2.8125u 0 11.125u 0 11.25u 1 12.125u 1 12.25u 0)
 VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
 
-XTOP vdda 0 rfin bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTANK vdda tank hzw_tank
 XLOAD out 0 0 vddd vddd outb sky130_fd_sc_hd__inv_1
 
 .save v(en) v(zero) v(valid) v(out) v(xtop.ref) v(xtop.det) v(env) i(vdda)
-.tran 1n 16u 0 10n
+* KLU saves a tenth of the run
+.option klu
+.tran 1n 14.1875u 0 10n
 .control
 set wr_vecnames
 set wr_singlescale

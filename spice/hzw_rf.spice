@@ -20,10 +20,6 @@ XCK NB_CAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMF S1 BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=424 L=0.5 nf=106 ad=62.06 as=62.64 pd=31.03 ps=35.32
 XCS S1 VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 
-* tank: the external 8 nH part (series R = wL/Q = 11.9 ohm, Q = 8), lumped and ideal
-LT VDDA TL 8n
-RT TL TANK 11.9
-
 * 0.69 pF with M2's drain, the core's input and 20 fF of wiring peaks at 1.94 GHz at tt,
 * 1.84 GHz at ss_cold (MIM high) and 2.05 GHz at ff_hot (MIM low), centred on the worse two
 XCT TANK VDDA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6

@@ -1,5 +1,5 @@
 * hzw_top: the analog top, the bias, the RF stage and the drawn core, with the wire loads between them
-.subckt hzw_top VDDA VSS RFIN BIAS_EN ZERO RELEASE HYS0 HYS1 OUT
+.subckt hzw_top VDDA VSS RFIN TANK BIAS_EN ZERO RELEASE HYS0 HYS1 OUT
 XBIAS VDDA VSS BIAS_EN NB_RF NB_CAS NB_DET NB_CMP hzw_bias
 XRF VDDA VSS RFIN TANK NB_RF NB_CAS BIAS_EN hzw_rf
 XCORE VDDA VSS TANK NB_DET NB_CMP BIAS_EN ZERO RELEASE HYS0 HYS1 OUT DET REF hzw_core

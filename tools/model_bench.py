@@ -16,11 +16,13 @@ import hzwmodel as hm  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT/"bench"/"model"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 # burst timing shared with bench/model/burst.spice
 BURST_START = 1.5e-6
-BURST_END = 3.5e-6
+BURST_END = 2.5e-6
+EDGE = 125e-9
 BURST_LEVEL = -30.0
 LEVELS = (-36.0, -30.0, -24.0)
 
@@ -126,15 +128,16 @@ def model_deck(title, params, sources, stop, step, zero=True):
 def model_burst(work, params, dbm):
     """The model's answer to the bench's burst: the pulse check of OUT, and DET's drop."""
     amplitude = params["gate_per_emf"]*hm.emf_peak(dbm)
-    sources = (f"VENVI envi 0 pwl(0 0 1.4375u 0 1.5625u {amplitude:.6g} 3.4375u {amplitude:.6g} "
-               "3.5625u 0)\nVENVQ envq 0 0\nVN vn 0 0\n")
+    corners = (BURST_START - EDGE/2, BURST_START + EDGE/2, BURST_END - EDGE/2, BURST_END + EDGE/2)
+    sources = (f"VENVI envi 0 pwl(0 0 {corners[0]:.6g} 0 {corners[1]:.6g} {amplitude:.6g} "
+               f"{corners[2]:.6g} {amplitude:.6g} {corners[3]:.6g} 0)\nVENVQ envq 0 0\nVN vn 0 0\n")
     # 2.5 us after the burst, so that a slow fall after a strong burst gets through 30% of the supply
-    text = model_deck(f"model burst at {dbm:.2f} dBm", params, sources, "6u", "2n")
+    text = model_deck(f"model burst at {dbm:.2f} dBm", params, sources, f"{BURST_END + 2.5e-6:.6g}", "2n")
     run_deck(work, "model_burst", text, [])
     time, out, det, _ = hm.read_columns(work/"model_out.txt", 4)
     check = hm.pulse_check(time, out, params["vdd"], BURST_START, BURST_END)
     before = det[(time > 1.3e-6) & (time < 1.4e-6)].mean()
-    during = det[(time > 3.3e-6) & (time < 3.4e-6)].mean()
+    during = det[(time > BURST_END - 0.2e-6) & (time < BURST_END - 0.1e-6)].mean()
     check["drop"] = before - during
     return check
 

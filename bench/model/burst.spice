@@ -1,8 +1,13 @@
-model burst: the transistors' detection delay, a -30 dBm burst of 2 us after one wake
-* The burst's envelope starts at 1.5 us and ends at 3.5 us, at its 50% points, with 100 ns edges.
-* The step is held to 50 ps, as in the detector's deck.
+model burst: the transistors' detection delay, a -30 dBm burst of 1 us after one wake
+* The burst's envelope starts at 1.5 us and ends at 2.5 us, at its 50% points, with 100 ns edges,
+* as in tools/model_bench.py.
+* The step is held to 200 ps, 2.6 samples a carrier cycle, so the burst is seen from its first
+* cycle and the error control takes over. A 1 ns step missed its start and read the rise 45 ns
+* late. Against 50 ps steps, 200 ps with trtol = 2 moves the rise and fall by under 0.5 ns and
+* saves a quarter of the run.
 .include header.spice
 .include cells.spice
+.include bench/include/hzw_tank.spice
 .param pin_dbm = -30
 .param emf = {2*sqrt(0.1*pow(10, pin_dbm/10))}
 
@@ -14,13 +19,14 @@ RZERO zx zero 1k
 VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
 RREL rx rel 1k
 
-VENV env 0 pwl(0 0 1.4375u 0 1.5625u {emf} 3.4375u {emf} 3.5625u 0)
+VENV env 0 pwl(0 0 1.4375u 0 1.5625u {emf} 2.4375u {emf} 2.5625u 0)
 VCAR carrier 0 sin(0 1 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
 
 XBIAS vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 XRF vdda 0 rfin tank nb_rf nb_cas en hzw_rf
+XTANK vdda tank hzw_tank
 XCORE vdda 0 tank nb_det nb_cmp en zero rel vdda 0 out det ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
@@ -36,16 +42,17 @@ CW_REL rel 0 10f
 CW_OUT out 0 10f
 
 .save v(out) v(det) v(ref) v(vdda)
-.tran 1n 4.7u 0 50p
+.option klu trtol=2
+.tran 1n 3.7u 0 200p
 .control
 run
 let vhalf = v(vdda)[0]/2
 meas tran t_rise when v(out) = vhalf rise=1
 meas tran t_fall when v(out) = vhalf fall=1
 meas tran det_before avg v(det) from=1.3u to=1.4u
-meas tran det_during avg v(det) from=3.3u to=3.4u
+meas tran det_during avg v(det) from=2.3u to=2.4u
 let transistor_rise_us = 1e6*t_rise - 1.5
-let transistor_fall_us = 1e6*t_fall - 3.5
+let transistor_fall_us = 1e6*t_fall - 2.5
 let transistor_drop_mv = 1000*(det_before - det_during)
 echo "transistor_delay_us = $&transistor_rise_us"
 echo "transistor_fall_us = $&transistor_fall_us"

@@ -5,6 +5,7 @@ model detector: RF stage and detector over three input levels, and the switch's 
 * its zeros and miss a burst that starts from nothing.
 .include header.spice
 .include cells.spice
+.include bench/include/hzw_tank.spice
 .param emf1 = {2*sqrt(0.1*pow(10, -36/10))}
 .param emf2 = {2*sqrt(0.1*pow(10, -30/10))}
 .param emf3 = {2*sqrt(0.1*pow(10, -24/10))}
@@ -25,6 +26,7 @@ RSRC rfx rfin 50
 
 XBIAS vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 XRF vdda 0 rfin tank nb_rf nb_cas en hzw_rf
+XTANK vdda tank hzw_tank
 XCORE vdda 0 tank nb_det nb_cmp en zero rel vdda 0 out det ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
@@ -41,6 +43,7 @@ CW_REL rel 0 10f
 CW_OUT out 0 10f
 
 .save v(xrf.g) v(tank) v(det) v(ref) v(env)
+.option klu
 .tran 1n 2.75u 0 50p
 .control
 run

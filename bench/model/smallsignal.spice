@@ -3,6 +3,7 @@ model smallsignal: DET's source impedance, the hold capacitance, the switch, REF
 * through it is REF's leakage. With 2 pF that is a pole at 80 Hz, below every frequency read here.
 .include header.spice
 .include cells.spice
+.include bench/include/hzw_tank.spice
 
 VDDA vdda 0 {vdd}
 VEN enx 0 {vdd}
@@ -16,6 +17,7 @@ RSRC rfx rfin 50
 
 XBIAS vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 XRF vdda 0 rfin tank nb_rf nb_cas en hzw_rf
+XTANK vdda tank hzw_tank
 XCORE vdda 0 tank nb_det nb_cmp en zero rel vdda 0 out det ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 

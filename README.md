@@ -10,7 +10,7 @@ onto a 2 pF hold capacitor while ZERO is high, so the comparator sees only the c
 makes, and the threshold rests on the comparator's offset, hysteresis, injection and droop, with no trim.
 
 ```
- RFIN --+-- Cin --+    VDDA -- 8 nH, Q 8 (external) --+ TANK
+ RFIN --+-- Cin --+    VDDA -- 8 nH, Q 8 (external) --+ TANK (pin of hzw_top)
        50 ohm     M1 -- M2 (cascode) -----------------+-- Cc -- MD (square law) -- DET --+---- INN  hzw_comp -- OUT
         |       hzw_rf   footer                           hzw_envdet  RL, CV to VDDA   |               HYS1 HYS0
        VSS                                                                            +-- switch -- REF -- INP

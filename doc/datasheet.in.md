@@ -13,7 +13,7 @@ threshold needs no trim, because it is zeroed again at every wake.
                   VDDA
                    |
            8 nH, Q 8 (external)
-                   | TANK
+                   | TANK (pin)
  RFIN ---> hzw_rf -+-> hzw_envdet --- DET --+-----------------> INN
  50 ohm    cascode     square law           |                     hzw_comp ---> OUT
                                             +--> hzw_refhold ---> INP   ^
@@ -36,6 +36,7 @@ the RF stage are schematics so far, and the sequencer hzw_seq is SystemVerilog o
 | VSS | ground | both | ground of both domains |
 | VDDD | supply | digital | supply of the sequencer and of its output buffers, held equal to VDDA |
 | RFIN | input | VDDA | RF input, terminated in 50 ohm on the macro and AC-coupled to the RF stage |
+| TANK | analog | VDDA | RF stage's output and detector's input; the external 8 nH inductor goes from VDDA to this pin |
 | EN | input | VDDD | wake request, asynchronous to CLK, and low puts the macro to sleep at once |
 | CLK | input | VDDD | sequencer clock, 16 MHz |
 | RST_N | input | VDDD | asynchronous reset of the sequencer, active low |
@@ -57,10 +58,11 @@ The inner signals are driven by sky130_fd_sc_hd__buf_2 cells on VDDD and are not
 | temperature | -20 to 70 C |
 | CLK | 16 MHz |
 | RF source | 50 ohm, 1.9 GHz, on-off-keyed bursts of -30 dBm |
-| tank inductor | 8 nH, Q 8, external, from VDDA to the tank |
+| tank inductor | 8 nH, Q 8, external, from VDDA to TANK |
 
-The netlists carry the inductor inside hzw_rf as an ideal 8 nH with 11.9 ohm in series (Q 8 at
-1.9 GHz), and hzw_top has no pin for it yet. Every figure below is simulated at the specification's
+The benches connect the inductor between VDDA and TANK as an ideal 8 nH with 11.9 ohm in series
+(Q 8 at 1.9 GHz), from one shared netlist (`bench/include/hzw_tank.spice`). The tank's tuning
+capacitor is on the macro. Every figure below is simulated at the specification's
 three corners:
 
 | corner | process | VDDA and VDDD | temperature | resistors and capacitors |
@@ -121,6 +123,9 @@ det_burst | DET's drop under a -30 dBm burst
 strong_pulse | Pulses for one -10 dBm burst
 strong_rise | OUT rise after a -10 dBm burst starts
 strong_fall | OUT fall after a -10 dBm burst ends
+strong_pulse_m20 | Pulses for one -20 dBm burst
+strong_rise_m20 | OUT rise after a -20 dBm burst starts
+strong_fall_m20 | OUT fall after a -20 dBm burst ends
 strong_rf_stress | Largest device voltage in the RF stage under a -10 dBm burst
 no_false_edge | OUT edges with no input in 200 us
 no_false_edge_mismatch | OUT edges with no input in 200 us

@@ -180,7 +180,7 @@ schematics (`bench/model/`):
 | detector.spice | A at M1's gate, A_tank and DET's drop at -36, -30 and -24 dBm, fitted by least squares; the injection as ZERO falls |
 | smallsignal.spice | DET's source resistance and capacitance, the hold capacitance and the switch's time constant from .ac; REF's leakage from .op; DET's noise density and the RF input noise from .noise |
 | comparator.spice | VF and VR at the default code from a 1 mV/us ramp, and OUT's delay after a 160 mV step; tau_rise and tau_fall are fitted on the model driven by that step's own waveform |
-| burst.spice | the transistors' delay after a 2 us burst at -30 dBm, which the model then runs too |
+| burst.spice | the transistors' delay after a 1 us burst at -30 dBm, which the model then runs too |
 
 In `signoff sim signoff/hazewake.toml model --corner tt,ss_cold,ff_hot` the model's rise is
 0.374 us against the transistors' 0.389 us at tt (3.9%), and the fall 0.540 against 0.559 us.

@@ -219,6 +219,22 @@ schematic, in `signoff sim` runs of the bench named.
 - **The wake bench took over 10 minutes at tt.** A 1.9 GHz carrier costs about 14 steps a cycle at
   2.6 ms a step for the whole circuit, and reltol = 1e-4 doubled that. The configuration now keeps
   ngspice's default reltol, and a wake run takes 4.5 minutes.
+- **Every wake run timed out on a clean 8-core machine (C6).** Sixteen wake runs of about 10
+  CPU-minutes each shared the cores with the rest of CI, and each passed its 10-minute time-out,
+  which is wall clock. ngspice holds trtol at 1 wherever XSPICE devices are present (the log says
+  "Reducing trtol to 1 for xspice 'A' devices"), so `.option trtol` does nothing on the wake deck
+  and the carrier costs about 17 steps a cycle through both 2 us bursts. The bursts are now 1 us,
+  as long as the rise row allows, and KLU takes a tenth off each step. Against the 2 us deck the
+  rise, fall and valid times agree within 5 ns at tt and ss_cold (doc/design.md).
+- **valid_us moved by 13 ns when only the bursts were shortened.** Window 2 then opened at another
+  phase of the free-running CLK, so the synchroniser took a different share of a cycle. Window 2
+  now opens a whole number of clock periods earlier than before, and valid_us agrees within 1 ns.
+- **The strong bench lost its TANK probes when TANK became a pin of hzw_top.** The deck still read
+  `v(xtop.tank)`, which no longer exists, and ngspice's errors voided the run. It reads `v(tank)`.
+- **A deck rerun by hand gave another circuit.** Run outside signoff, ngspice found no start-up
+  file, so it ran without the hsa compatibility mode and on several threads: the RF stage drew
+  1284 uA instead of 954 uA in the rfgain deck. Hand reruns set SPICE_USERINIT_DIR to the run's
+  `spice/` folder.
 
 ## Envelope model
 
