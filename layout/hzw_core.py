@@ -345,10 +345,10 @@ def refhold(draw, x, y):
     hold capacitor. Returns {port: (x, y)} of a point on each port's track."""
     sizes = {                                   # W, L
         "IZ1N": (0.42, 0.5), "IZ1P": (0.84, 0.5),
-        "IZ2N": (0.42, 0.5), "IZ2P": (0.84, 0.5),
+        "IZ2N": (1.68, 0.5), "IZ2P": (0.84, 0.5),
         "IEN": (0.42, 0.5), "IEP": (0.42, 0.5),
         "MPD": (0.42, 2.0),
-        "MS": (4.0, 1.0), "MDM": (2.0, 1.0),    # MS in two fingers of MDM's width
+        "MS": (8.0, 1.0), "MDM": (4.0, 1.0),    # MS in two fingers of MDM's width
         "CH": (31.6, 31.6),
     }
     finger, switch_length = sizes["MDM"]
@@ -538,7 +538,7 @@ def comparator(draw, x, y):
     first-stage and second-stage loads as one array of a unit cell, the hysteresis trims and
     switches, and the output logic. Returns {port: (x, y)} of a point on each port's track."""
     sizes = {                                       # W, L of one instance
-        "MT": (4.0, 2.0), "MTF": (4.0, 0.5),
+        "MT": (4.0, 2.0), "MTF": (4.0, 0.5),        # XMTA to XMTC, XMTFA to XMTFC
         "M1": (8.0, 1.25), "M2": (8.0, 1.25),       # XM1A to XM1H, XM2A to XM2H
         "MX1": (8.0, 1.25), "MX2": (8.0, 1.25),     # XMX1A to XMX1E, XMX2A to XMX2E
         "load": (12.0, 2.0),                        # every instance of M3 to M8
@@ -549,7 +549,13 @@ def comparator(draw, x, y):
         "inverter n": (0.42, 0.5), "inverter p": (0.42, 0.5),   # IH0, IH1, IEN, IR
         "NA": (0.42, 0.5), "NP": (0.84, 0.5), "IO1": (0.42, 0.84, 0.5), "IO2": (0.84, 1.68, 0.5),
     }
-    counts = {"M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 9, "M4": 4, "M5": 11, "M6": 4, "M7": 1, "M8": 1}
+    counts = {"MT": 3, "MTF": 3, "M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 8, "M4": 4, "M5": 10, "M6": 4,
+              "M7": 1, "M8": 1}
+
+    # tail and footer, a strip each
+    assert counts["MT"] == counts["MTF"]
+    footer_sd = (["VSS", "FT"] * counts["MTF"])[:counts["MTF"] + 1]
+    tail_sd = (["FT", "TAIL"] * counts["MT"])[:counts["MT"] + 1]
 
     # input pair: drain pairs in the order A B B A, dummies on TAIL at both ends
     assert sizes["M2"] == sizes["M1"] and counts["M1"] == counts["M2"] and counts["M1"] % 4 == 0
@@ -562,11 +568,12 @@ def comparator(draw, x, y):
     kick_b = ("nlvt", *sizes["MX1"], ["B"] * (counts["MX1"] + 1), ["INP"] * counts["MX1"])
 
     # Loads: one unit cell a finger. M7 and M8 stand alone at the two ends, drain outermost, and
-    # take the place of dummies for the matched units between them. M4 and M6 are mirrored about
-    # the centre, and the odd counts of M3 and M5 split the innermost A pair, which leaves their
-    # centroids within 0.06 of a finger of it.
-    load_order = ["M7", "M5", "M3", "M5", "M3", "M4", "M6", "M5", "M3", "M5", "M3", "M6", "M4", "M5", "M3",
-                  "M5", "M5", "M4", "M6", "M3", "M5", "M3", "M5", "M6", "M4", "M3", "M5", "M3", "M5", "M8"]
+    # take the place of dummies for the matched units between them. The row is mirrored about the
+    # M5 pair at its centre, so M3, M4, M5 and M6 all have their centroid there.
+    load_order = ["M7", "M5", "M3", "M5", "M3", "M4", "M6", "M5", "M3", "M5", "M3", "M6", "M4", "M5",
+                  "M5", "M4", "M6", "M3", "M5", "M3", "M5", "M6", "M4", "M3", "M5", "M3", "M5", "M8"]
+    matched = load_order[1:-1]
+    assert matched == matched[::-1]
     for name in ("M3", "M4", "M5", "M6", "M7", "M8"):
         assert load_order.count(name) == counts[name], f"{name} needs {counts[name]} unit cells"
     load_sd, load_gates = fingers(load_order, {"M3": "A", "M5": "A", "M6": "B", "M4": "B", "M7": "D", "M8": "C"},
@@ -577,8 +584,8 @@ def comparator(draw, x, y):
     assert sizes["MS1"] == sizes["MS0"] == sizes["MR"]
     assert sizes["M10"] == sizes["M9"]
     n1_items = [("ptap", "VSS"),
-                ("n", *sizes["MTF"], ["VSS", "FT"], ["BIAS_EN"]),
-                ("n", *sizes["MT"], ["FT", "TAIL"], ["NB_CMP"]),
+                ("n", *sizes["MTF"], footer_sd, ["BIAS_EN"] * counts["MTF"]),
+                ("n", *sizes["MT"], tail_sd, ["NB_CMP"] * counts["MT"]),
                 kick_a,
                 ("nlvt", *sizes["M1"], pair_sd, pair_gates),
                 kick_b,

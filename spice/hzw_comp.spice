@@ -1,12 +1,22 @@
 * hzw_comp: two-stage comparator with cross-coupled loads
 .subckt hzw_comp VDDA VSS INP INN OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1
 
-* tail, one bias unit (8.7 uA at tt), and footer
-XMT TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTF FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail and footer
+* Three units from the one diode in hzw_bias: 26 uA at tt (18 at ss_cold, 38 at ff_hot), gm/ID 10.
+* After a strong burst B sits at VDDA, and once DET is back only a quarter of the tail is left to
+* pull B's 2 pF down. With one unit that slew took 0.58 us of the 0.94 us fall after -10 dBm at
+* ss_cold; with three it takes 0.22 of 0.50 us, and DET's own recovery (0.19 us) is the largest part.
+* MT sits at VDSAT at tt and slightly in triode at ff_hot and at cm = 0.6, which moves the trip
+* points by under 0.5 mV (commonmode bench). The footer has a finger for each unit.
+XMTA TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTB TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTC TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFA FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFB FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFC FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, 80 um2 a side in eight fingers: lvt for headroom at ss_cold, gm/ID 24
-* (0.07 uA/um), so the trip points are set by the load ratios below
+* input pair, 80 um2 a side in eight fingers: lvt for headroom at ss_cold, gm/ID 22
+* (0.2 uA/um), so the trip points are set by the load ratios below
 XM1A A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1B A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1C A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,11 +50,15 @@ XMX2D A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.5
 XMX2E A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * first-stage loads: one unit of W/L = 12/2 (24 um2), each its own instance for mismatch,
-* weak inversion near the trip (gm/ID 17)
-* VF follows M4/M3 and VR follows M5/M6, both positive in (REF - DET): about 28 and 42 mV at tt.
+* moderate inversion near the trip (gm/ID 15)
+* VF follows M4/M3 and VR follows M5/M6, both positive in (REF - DET): about 29 and 41 mV at tt.
+* With the earlier 9:4 and 11:4, the three-unit tail lifted VF by about 20% and VR by 6%, because
+* the pair moves toward moderate inversion. M3 and M5 each lost a unit, which brings VR at code 11
+* at ff_hot to 48.3 mV and VF at ss_cold to 24.0 mV.
 * Offset, by the kit's constants: the pair gives 0.86 mV (5.46 mV um over 80 um2, both sides).
-* M3 (216 um2) and M4 (96 um2) give 0.40 and 0.60 mV, taken to the input at the gm/ID ratio of
-* 0.7, so sigma(VF) = 1.0 mV. M5 (264 um2) and M6 (96 um2) give sigma(VR) = 0.9 mV.
+* M3 (192 um2) and M4 (96 um2) give 0.42 and 0.60 mV, taken to the input at the gm/ID ratio of
+* 0.7, so sigma(VF) = 1.0 mV. M5 (240 um2) and M6 (96 um2) give sigma(VR) = 1.0 mV.
+* Thirty samples in the trip bench give 0.9 to 1.0 mV on VF and 0.8 mV on VR (extracted).
 XM3A A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3B A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3C A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -53,7 +67,6 @@ XM3E A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=
 XM3F A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3G A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3H A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM3I A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM4A B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM4B B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM4C B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -72,7 +85,6 @@ XM5G A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=
 XM5H A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM5I A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM5J A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM5K A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * hysteresis code: HYS0 switches in one trim beside M5 and HYS1 two, so VR steps evenly
 * by about 1 mV a code and VF stays put
