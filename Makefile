@@ -85,7 +85,7 @@ RECORDS_JOBS ?= 8
 SENSITIVITY_LEVELS ?= -30,-33,-36
 MISMATCH_CORNERS ?= tt,ss_cold
 MISMATCH_SAMPLES ?= 300
-CROSSING_BENCHES := bias rfgain refhold trip
+CROSSING_BENCHES := bias rfgain refhold trip strong
 RECORD_VIEWS := the drawn core extracted, with the bias and the RF stage as schematics
 
 records: crossings sensitivity mismatch300

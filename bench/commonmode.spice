@@ -26,7 +26,8 @@ VINP inpx 0 pwl(0 {cm} 2u {cm} 62u {cm+0.06} 182u {cm-0.06} 242u {cm})
 XRINP inpx inp 0 sky130_fd_pr__res_high_po W=1 L=83
 
 .save v(inp) v(inn) v(out) v(vdda)
-.tran 20n 242u
+* as in the trip bench: against 20 ns steps, 100 ns move the trip points by under 0.05 mV
+.tran 20n 242u 0 100n
 .control
 run
 let vhalf = v(vdda)[0]/2

@@ -204,7 +204,7 @@ class Parameters(unittest.TestCase):
         gate = np.array([0.00427, 0.00851, 0.0170])
         tank = hm.compressed(gate, 8.5, 0.6)
         drop = hm.square_law(tank, 31.7, 2.4)
-        detector = {"det_idle_v": 0.69, "injection_mv": -0.5}
+        detector = {"det_idle_v": 0.69, "det_start_v": 0.6902, "injection_mv": -0.5}
         for i, level in enumerate(model_bench.LEVELS):
             detector[f"emf_v_{i + 1}"] = hm.emf_peak(level)
             detector[f"gate_v_{i + 1}"] = gate[i]
@@ -226,6 +226,13 @@ class Parameters(unittest.TestCase):
         self.assertEqual((params["trip_fall"], params["trip_rise"]), (0.028, 0.042))
         self.assertAlmostEqual(params["gate_per_emf"], np.mean(np.array([0.00427, 0.00851, 0.0170])
                                                                 / [hm.emf_peak(x) for x in (-36, -30, -24)]))
+
+    def test_unsettled_start_fails(self):
+        model_bench, detector, small, comparator = self.figures()
+        for start in (0.6885, 0.6915):
+            detector["det_start_v"] = start
+            with self.assertRaises(hm.ModelError):
+                model_bench.parameters(1.8, detector, small, comparator)
 
     def test_wrong_level_fails(self):
         model_bench, detector, small, comparator = self.figures()

@@ -25,6 +25,8 @@ BURST_END = 2.5e-6
 EDGE = 125e-9
 BURST_LEVEL = -30.0
 LEVELS = (-36.0, -30.0, -24.0)
+# DET may move this much from the deck's first instant to its idle reading
+START_DRIFT = 1e-3
 
 
 def run_deck(work, name, text, figures, optional=()):
@@ -44,7 +46,7 @@ def transistor_runs(work):
     """The four block decks at this corner."""
     level_names = [f"{kind}_v_{i}" for i in (1, 2, 3) for kind in ("emf", "gate", "tank", "drop")]
     detector = run_deck(work, "detector", (DECKS/"detector.spice").read_text(),
-                        ["det_idle_v", "injection_mv"] + level_names)
+                        ["det_idle_v", "det_start_v", "injection_mv"] + level_names)
     small = run_deck(work, "smallsignal", (DECKS/"smallsignal.spice").read_text(),
                      ["leak_pa", "det_r_kohm", "det_c_pf", "hold_c_pf", "switch_tau_ns",
                       "det_noise_mv", "rf_noise_nv"])
@@ -65,6 +67,10 @@ def parameters(vdd, detector, small, comparator):
         expected = hm.emf_peak(level)
         if abs(emf[i] - expected) > 0.01*expected:
             raise hm.ModelError(f"level {i + 1}: EMF {emf[i]} V, expected {expected} V")
+    drift = detector["det_idle_v"] - detector["det_start_v"]
+    if abs(drift) > START_DRIFT:
+        raise hm.ModelError(f"DET moved {drift*1e3:.3g} mV before the first level: the detector deck "
+                            "did not start from its settled operating point")
 
     rf_gain, tank_sat = hm.fit_compression(gate, tank)
     det_k, det_sat = hm.fit_square_law(tank, drop)

@@ -1,8 +1,11 @@
 model detector: RF stage and detector over three input levels, and the switch's injection
 * Levels of -36, -30 and -24 dBm follow each other for 0.5 us each, with 100 ns envelope edges;
-* each is read over its last 90 ns. ZERO falls at 1.05 us, and REF - DET before and after it gives
+* each is read over its last 90 ns. ZERO falls at 0.1 us, and REF - DET before and after it gives
 * the injection. The step is held to 50 ps, because 10 ns steps can sample the 1.9 GHz carrier at
 * its zeros and miss a burst that starts from nothing.
+* BIAS_EN and ZERO are high from the start, so the run starts from the settled operating point and
+* needs no wake, which at 50 ps steps took 45% of the run. DET is read before ZERO falls as well,
+* and the model bench stops if it has moved: a start from a wrong operating point shows there.
 .include header.spice
 .include cells.spice
 .include bench/include/hzw_tank.spice
@@ -11,15 +14,15 @@ model detector: RF stage and detector over three input levels, and the switch's 
 .param emf3 = {2*sqrt(0.1*pow(10, -24/10))}
 
 VDDA vdda 0 {vdd}
-VEN enx 0 pwl(0 0 50n 0 52n {vdd})
+VEN enx 0 {vdd}
 REN enx en 1k
-VZERO zx 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)
+VZERO zx 0 pwl(0 {vdd} 0.1u {vdd} 0.102u 0)
 RZERO zx zero 1k
 VREL rx 0 0
 RREL rx rel 1k
 
 * staircase of the burst's envelope, from 50 ohm
-VENV env 0 pwl(0 0 1.2375u 0 1.3625u {emf1} 1.7375u {emf1} 1.8625u {emf2} 2.2375u {emf2} 2.3625u {emf3} 2.75u {emf3})
+VENV env 0 pwl(0 0 0.2875u 0 0.4125u {emf1} 0.7875u {emf1} 0.9125u {emf2} 1.2875u {emf2} 1.4125u {emf3} 1.8u {emf3})
 VCAR carrier 0 sin(0 1 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
@@ -44,20 +47,22 @@ CW_OUT out 0 10f
 
 .save v(xrf.g) v(tank) v(det) v(ref) v(env)
 .option klu
-.tran 1n 2.75u 0 50p
+.tran 1n 1.8u 0 50p
 .control
 run
 let refdet = v(ref) - v(det)
-meas tran refdet_before avg refdet from=0.95u to=1.04u
-meas tran refdet_after avg refdet from=1.14u to=1.23u
-meas tran det_idle avg v(det) from=1.14u to=1.23u
+meas tran refdet_before avg refdet from=0u to=0.09u
+meas tran refdet_after avg refdet from=0.19u to=0.28u
+meas tran det_start avg v(det) from=0u to=0.09u
+meas tran det_idle avg v(det) from=0.19u to=0.28u
 let inj_mv = 1000*(refdet_after - refdet_before)
 echo "det_idle_v = $&det_idle"
+echo "det_start_v = $&det_start"
 echo "injection_mv = $&inj_mv"
 
 * amplitudes at M1's gate and TANK, DET's mean, at the end of each level
 foreach level 1 2 3
-  let stop = 1.2375u + $level*0.5u - 2.5n
+  let stop = 0.2875u + $level*0.5u - 2.5n
   let start = stop - 90n
   meas tran gate_hi max v(xrf.g) from=$&start to=$&stop
   meas tran gate_lo min v(xrf.g) from=$&start to=$&stop

@@ -170,6 +170,39 @@ schematic, in `signoff sim` runs of the bench named.
   window was 14.4, 12.2 and 9.8 mV at 2, 1 and 0.25 mV/us. Sizes were settled in the trip bench
   itself, at its 1 mV/us.
 
+## Comparator speed (fall within 0.6 us)
+
+Trip and strong benches on the extracted core unless named, with the 1 us bursts.
+
+- **The fall after a -10 dBm burst took 0.94 us at ss_cold (strong).** Probing the first stage
+  showed that DET was back past VF after 0.19 us, but B then slewed from VDDA to 0.6 V for 0.58 us,
+  because only part of the one-unit tail was left to pull its 2 pF down, and the latch and the
+  second stage took 0.17 us more. The tail is now three units (26 uA at tt), and the fall is
+  0.50 us.
+- **Three tail units with the 9:4 and 11:4 loads (trip, schematic).** VF at tt rose from 28.5 to
+  34.2 mV, VR at code 11 at ff_hot reached 52.1 mV and the code-00 window fell to 9.8 mV, because
+  the pair moves toward moderate inversion. M3 went to 8 units and M5 to 10.
+- **Four tail units (trip and strong, schematic).** The fall was only 0.05 us faster, since DET's
+  recovery and the second stage do not change, and VR at code 11 at ff_hot was 48.8 mV. Not kept.
+- **Dropping the always-on trim (trip, 30 samples).** VR at code 11 at ff_hot went to 47.3 mV, but
+  the window's 3-sigma point at ss_cold fell to 9.05 mV. Reverted.
+- **Extra tail units switched by RELEASE or by OB (scratch decks).** Turning on after the switch
+  opened, the RELEASE-switched units kicked REF by -4.2 to -6.6 mV. Switched by OB, a boost only
+  while OUT is high, they made OUT chatter at the rising trip (up at 37.4 mV, down at 31.7, up at
+  39.0). Neither was kept.
+- **The comparator-only schematic deck read the fall 0.13 us short of the extracted core at
+  ss_cold.** Most of it is the 39 fF between A and B and the wiring of C and D in the drawn core.
+  Sizes were settled on the extracted core.
+- **Zeroing from REF at VDDA missed by 1.1 mV at ss_cold with the fast tail (refhold).** With DET
+  at the top of its window the hold itself leaves about 1.8 mV at the end of zero. The old first
+  stage finished its own settling late in zero and dragged REF and DET down together, which
+  happened to cancel most of it; the faster stage no longer does. The switch went from 4 to 8 um
+  (its dummy from 2 to 4 um), which leaves 0.30 mV.
+- **The wider switch pushed REF down by 2.7 mV at ff_hot (refhold).** ZB turns the dummy on before
+  ZG has turned the switch off, so the dummy drew its charge from DET through the closed switch
+  and cancelled little. A slower ZG made it worse (5.9 mV with IZ2N at L = 2, schematic). IZ2N is
+  now four times wider, ZG falls before the dummy turns on, and the injection is -0.15 to -1.33 mV.
+
 ## Bias and RF stage
 
 - **NB_RF overshot 56% at wake (bias).** With the replica's cascode, NB_RF rose freely until
