@@ -8,9 +8,9 @@ command that made it. Every run simulates the drawn core extracted (`build/gds/h
 
 | command | configuration | what it runs | table | CPU time |
 |---|---|---|---|---|
-| `make crossings` | `crossings.toml` | the bias, rfgain, refhold, trip and wake benches at the crossed corners, no mismatch | `crossings.md` | about 40 min |
-| `make sensitivity` | `signoff/hazewake.toml` | the wake bench at -30, -33 and -36 dBm at tt, ss_cold and ff_hot | `sensitivity.md` | about 25 min |
-| `make mismatch300` | `mismatch300.toml` | the trip bench with 300 mismatch samples at tt and ss_cold | `mismatch300.md` | about 2 hours |
+| `make crossings` | `crossings.toml` | the bias, rfgain, refhold, trip, strong (-10 and -20 dBm) and wake benches at the crossed corners, no mismatch | `crossings.md` | about 75 min |
+| `make sensitivity` | `signoff/hazewake.toml` | the wake bench at -30, -33 and -36 dBm at tt, ss_cold and ff_hot | `sensitivity.md` | about 40 min |
+| `make mismatch300` | `mismatch300.toml` | the trip bench with 300 mismatch samples at tt and ss_cold | `mismatch300.md` | about 1 hour |
 | `make fer` | `signoff/hazewake.toml` | the model bench at tt and ss_cold, then 1000 beacon windows on the model at each level from -40 to -24 dBm | `fer.md`, `../doc/fer.png` | about 1.5 hours |
 
 `make records` runs the first three. The runs use 8 cores unless told otherwise, for example

@@ -18,28 +18,35 @@ The corners below pair the specification's supply and temperature ranges crosswi
 
 | row | limit | unit | ss_low_hot | ff_low_cold | ff_high_cold | ss_cold_rc_low | ff_hot_rc_high | tt_rc_low | tt_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
-| bias_startup | <= 0.5 | us | 0.2165 | 0.1772 | 0.1248 | 0.1933 | 0.1461 | 0.1441 | 0.1879 |
-| bias_settling | <= 5 | % | 0.004722 | 0.003434 | 0.3291 | 0.003716 | 0.2017 | 0.005144 | 0.07789 |
-| det_loop_settling | <= 5 | % | 1.871e-07 | 0.01543 | 1.913 | 3.881e-09 | 2.432 | 0.09036 | 1.362 |
+| bias_startup | <= 0.5 | us | 0.2174 | 0.1773 | 0.1248 | 0.1924 | 0.1469 | 0.1434 | 0.1872 |
+| bias_settling | <= 5 | % | 0.00323 | 0.005472 | 0.3264 | 0.006463 | 0.2046 | 0.005238 | 0.07998 |
+| det_loop_settling | <= 5 | % | 1.707e-07 | 0.0345 | 1.924 | 3.229e-09 | 2.445 | 0.1063 | 1.377 |
 | rf_gain | >= 10 | dB | 15.53 | 15.02 | 16.03 | 16.41 | 15.18 | 16.64 | 15.21 |
-| refhold_zero_error | -0.5 to 0.5 | mV | 0.3168 | -0.0007 | 0.0002 | -0.0136 | 0.0606 | 0.0004 | 0.0732 |
-| refhold_injection | -2 to 0 | mV | -0.1156 | -0.1459 | -0.2452 | -0.1209 | -0.2419 | -0.1825 | -0.1569 |
-| trip_fall | >= 18 | mV | 31.37 (hys=0) | 24.17 (hys=0) | 25.18 (hys=0) | 24.36 (hys=0) | 32.09 (hys=0) | 29.03 (hys=0) | 27.96 (hys=0) |
-| trip_rise | <= 50 | mV | 48.22 (hys=3) | 40.15 (hys=3) | 40.24 (hys=3) | 40.37 (hys=3) | 48.27 (hys=3) | 44.4 (hys=3) | 43.67 (hys=3) |
-| trip_window | >= 8 | mV | 14.27 (hys=0) | 13.43 (hys=0) | 12.49 (hys=0) | 13.52 (hys=0) | 13.46 (hys=0) | 12.85 (hys=0) | 13.18 (hys=0) |
-| trip_fall_hot_low_supply | >= 18 | mV | 31.42 | 32.06 | 32.06 | 32.2 | 31.34 | 32.12 | 31.37 |
-| trip_rise_hot_low_supply | <= 50 | mV | 46.53 | 47 | 47 | 47.26 | 46.33 | 47.13 | 46.41 |
-| det_level | 0.6 to 0.85 | V | 0.6733 | 0.6986 | 0.7156 | 0.7319 | 0.6572 | 0.7022 | 0.6861 |
-| det_level_hot_low_supply | 0.6 to 0.85 | V | 0.6733 | 0.6562 | 0.6562 | 0.6901 | 0.6395 | 0.6732 | 0.6565 |
+| refhold_zero_error | -0.5 to 0.5 | mV | 0.191 | 0.0014 | 0.0042 | 0.0015 | 0.0555 | 0.0038 | 0.0633 |
+| refhold_injection | -2 to 0 | mV | -0.1582 | -0.1869 | -0.5343 | -0.1763 | -0.4321 | -0.2997 | -0.2523 |
+| trip_fall | >= 18 | mV | 30.75 (hys=2) | 24.48 (hys=2) | 26.31 (hys=0) | 24.51 (hys=0) | 31.93 (hys=0) | 29.38 (hys=0) | 28.4 (hys=0) |
+| trip_rise | <= 50 | mV | 46.62 (hys=3) | 39.91 (hys=3) | 39.91 (hys=3) | 40.17 (hys=3) | 46.71 (hys=3) | 43.87 (hys=3) | 42.32 (hys=3) |
+| trip_window | >= 8 | mV | 12.87 (hys=0) | 12.71 (hys=0) | 10.95 (hys=0) | 13.05 (hys=0) | 12 (hys=0) | 12.07 (hys=0) | 11.41 (hys=0) |
+| trip_fall_hot_low_supply | >= 18 | mV | 30.79 | 31.35 | 31.35 | 31.5 | 30.75 | 31.28 | 30.86 |
+| trip_rise_hot_low_supply | <= 50 | mV | 44.6 | 46.28 | 46.28 | 46.66 | 44.34 | 46.21 | 44.8 |
+| det_level | 0.6 to 0.85 | V | 0.6733 | 0.6986 | 0.7156 | 0.7318 | 0.6572 | 0.7022 | 0.686 |
+| det_level_hot_low_supply | 0.6 to 0.85 | V | 0.6733 | 0.6562 | 0.6562 | 0.6902 | 0.6395 | 0.6732 | 0.6564 |
+| strong_pulse | 1 to 1 | count | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| strong_rise | -0.0625 to 1 | us | 0.1114 | 0.08407 | 0.07028 | 0.08538 | 0.09135 | 0.0648 | 0.1067 |
+| strong_fall | <= 1 | us | 0.4278 | 0.3455 | 0.311 | 0.357 | 0.3829 | 0.305 | 0.4266 |
+| strong_pulse_m20 | 1 to 1 | count | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| strong_rise_m20 | -0.0625 to 1 | us | 0.1475 | 0.1256 | 0.1724 | 0.1089 | 0.1424 | 0.08942 | 0.1442 |
+| strong_fall_m20 | <= 1 | us | 0.3874 | 0.3122 | 0.2814 | 0.3264 | 0.344 | 0.2745 | 0.3884 |
+| strong_rf_stress | <= 1.98 | V | 1.617 | 1.711 | **MISS** 2.091 | 1.737 | 1.978 | 1.827 | 1.816 |
 | function_typical | >= 1 | count | (1) | (1) | (1) | (1) | (1) | 1 | 1 |
 | function | >= 1 | count | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| detect_rise | <= 1 | us | 0.5735 | 0.4506 | 0.3571 | 0.4065 | 0.5078 | 0.3605 | 0.5186 |
-| detect_fall | <= 1 | us | 0.6072 | 0.5339 | 0.4796 | 0.5555 | 0.5395 | 0.4369 | 0.6462 |
-| enable_to_valid | <= 2 | us | 1.244 | 1.232 | 1.232 | 1.232 | 1.265 | 1.232 | 1.251 |
-| active_current | <= 1.2 | mA | (1.048) | (1.017) | (1.188) | (1.245) | (1.004) | **MISS** 1.425 | 0.9165 |
-| enable_to_valid_stretch | <= 1.5 (stretch) | us | 1.244 | 1.232 | 1.232 | 1.232 | 1.265 | 1.232 | 1.251 |
-| wake_zero_error | -0.5 to 0.5 | mV | 0.1145 | 0.000412 | 0.000199 | 0.000637 | 0.093 | 0.0004968 | 0.08101 |
-| det_burst | >= 100 | mV | **MISS** 95.43 | **MISS** 92.87 | 123 | 121.8 | **MISS** 98.71 | 115.5 | 107.6 |
+| detect_rise | <= 1 | us | 0.269 | 0.2012 | 0.1603 | 0.181 | 0.2399 | 0.1726 | 0.2339 |
+| detect_fall | <= 1 | us | 0.2963 | 0.2459 | 0.2213 | 0.2635 | 0.2589 | 0.2106 | 0.3033 |
+| enable_to_valid | <= 2 | us | 1.28 | 1.238 | 1.25 | 1.231 | 1.304 | 1.248 | 1.288 |
+| active_current | <= 1.2 | mA | (1.063) | (1.034) | (1.208) | (1.263) | (1.02) | **MISS** 1.446 | 0.9308 |
+| enable_to_valid_stretch | <= 1.5 (stretch) | us | 1.28 | 1.238 | 1.25 | 1.231 | 1.304 | 1.248 | 1.288 |
+| wake_zero_error | -0.5 to 0.5 | mV | 0.1043 | 0.0003661 | 0.0002036 | 0.0005139 | 0.09211 | 0.0004694 | 0.07764 |
+| det_burst | >= 100 | mV | **MISS** 95.72 | **MISS** 93.11 | 123.1 | 121.9 | **MISS** 99 | 115.6 | 107.9 |
 
 Left out because this run does not reach their own conditions: detect_m36_stretch asks for pin_dbm=-36, and this run has pin_dbm=-30 only.
 
@@ -49,7 +56,8 @@ A figure in parentheses lies outside the conditions of the row's own corners and
 
 | row | corner | figure | limit | conditions |
 |---|---|---|---|---|
-| active_current | tt_rc_low | 1.425 mA | <= 1.2 | pin_dbm=-30 |
-| det_burst | ss_low_hot | 95.43 mV | >= 100 | pin_dbm=-30 |
-| det_burst | ff_low_cold | 92.87 mV | >= 100 | pin_dbm=-30 |
-| det_burst | ff_hot_rc_high | 98.71 mV | >= 100 | pin_dbm=-30 |
+| strong_rf_stress | ff_high_cold | 2.091 V | <= 1.98 |  |
+| active_current | tt_rc_low | 1.446 mA | <= 1.2 | pin_dbm=-30 |
+| det_burst | ss_low_hot | 95.72 mV | >= 100 | pin_dbm=-30 |
+| det_burst | ff_low_cold | 93.11 mV | >= 100 | pin_dbm=-30 |
+| det_burst | ff_hot_rc_high | 99 mV | >= 100 | pin_dbm=-30 |

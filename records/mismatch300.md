@@ -13,12 +13,12 @@ The trip bench is run at the default hysteresis code with 300 mismatch samples a
 
 | corner | figure | limit | samples | mean | sigma | min | max | 3 sigma figure | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | vf_mv | >= 18 | 300 | 28.52 | 1.181 | 25.33 | 31.81 | 24.98 (mean - 3 sigma) | met |
-| tt | vr_mv | <= 50 | 300 | 42.33 | 1.067 | 39.49 | 45.42 | 45.53 (mean + 3 sigma) | met |
-| tt | window_mv | >= 8 | 300 | 13.81 | 0.627 | 12.19 | 15.97 | 11.93 (mean - 3 sigma) | met |
-| ss_cold | vf_mv | >= 18 | 300 | 23.66 | 1.247 | 20.2 | 27 | 19.91 (mean - 3 sigma) | met |
-| ss_cold | vr_mv | <= 50 | 300 | 37.96 | 1.078 | 35.07 | 40.98 | 41.19 (mean + 3 sigma) | met |
-| ss_cold | window_mv | >= 8 | 300 | 14.3 | 0.7314 | 12.51 | 17.08 | 12.11 (mean - 3 sigma) | met |
+| tt | vf_mv | >= 18 | 300 | 28.85 | 1.093 | 25.57 | 31.65 | 25.58 (mean - 3 sigma) | met |
+| tt | vr_mv | <= 50 | 300 | 41.25 | 1.027 | 37.9 | 43.46 | 44.33 (mean + 3 sigma) | met |
+| tt | window_mv | >= 8 | 300 | 12.4 | 0.5753 | 10.61 | 14.45 | 10.67 (mean - 3 sigma) | met |
+| ss_cold | vf_mv | >= 18 | 300 | 24.26 | 1.121 | 20.73 | 27.15 | 20.9 (mean - 3 sigma) | met |
+| ss_cold | vr_mv | <= 50 | 300 | 36.81 | 1.053 | 33.37 | 39.35 | 39.97 (mean + 3 sigma) | met |
+| ss_cold | window_mv | >= 8 | 300 | 12.55 | 0.7138 | 10.51 | 14.51 | 10.41 (mean - 3 sigma) | met |
 
 ## Samples outside the limits
 

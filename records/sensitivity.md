@@ -12,6 +12,6 @@ The wake bench is run with the burst at -30, -33 and -36 dBm, with no mismatch s
 
 | corner | frame_ok at -30 dBm | frame_ok at -33 dBm | frame_ok at -36 dBm | DET's drop at -30 dBm (mV) | DET's drop at -33 dBm (mV) | DET's drop at -36 dBm (mV) | lowest level detected |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 0 | 160.3 | 82.18 | 42.05 | -33 dBm |
-| ss_cold | 1 | 0 | 0 | 110.1 | 55.03 | 27.39 | -30 dBm |
-| ff_hot | 1 | 0 | 0 | 105.8 | 54.63 | 27.55 | -30 dBm |
+| tt | 1 | 1 | 0 | 160.4 | 82.46 | 41.96 | -33 dBm |
+| ss_cold | 1 | 1 | 0 | 110.4 | 53.8 | 27.39 | -33 dBm |
+| ff_hot | 1 | 0 | 0 | 105.9 | 54.56 | 27.56 | -30 dBm |
