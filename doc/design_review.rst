@@ -231,3 +231,117 @@ Review of the design as built
        Python step and signoff's post scripts use. ``.ci/run`` installs python3-venv where the
        system Python lacks it.
      - ``.ci/run`` on a clean clone with an empty HOME.
+
+Review of the next step
+-----------------------
+
+The plan for long range (a gain stage after the detector, a lower RF current, a low-power mode
+and the whole front end drawn) was read by one reviewer, and C6 to C9 come from runs on the built
+macro: a clean clone with an empty HOME, and runs kept out of the project. C6 to C8 are closed
+here. C1 to C5 and C9 are answered by the auto-zeroed gain stage hzw_gain, which is not built yet
+and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A gain stage DC-coupled from DET multiplies DET's idle spread (about 25 mV sigma from MD
+       against its replica) by its gain, so a 3-sigma part idles outside the window of the
+       switch and the comparator, and OUT fires at release or the tail starves.
+     - blocker
+     - To be built with hzw_gain: its input AC-coupled from DET and its gate reset while zeroing,
+       the reset opening one phase before REF's switch, so AOUT's idle level comes from the
+       stage's own bias and its injection is sampled into REF.
+     - Not built yet (``hzw_gain`` in ``signoff/pending``). Planned: AOUT's idle level as a row
+       over 30 mismatch samples at ss_cold, ff_hot and 1.62 V 70 C; the quiet bench in
+       mismatch.
+   * - C2
+     - A stage load hung from VDDA makes AOUT follow a 20 mV supply step one to one, to about
+       VF at ss_cold. DET's own step residue is multiplied by the gain, and an inverting stage
+       turns REF's droop and injection toward the trip.
+     - blocker
+     - To be built with hzw_gain: AOUT referred to VSS with its load's current following a gate
+       referred to VDDA, DET's residue down to 0.5 mV, and a held-error budget at the
+       comparator's input (2 mV toward the trip, 5 mV away from it).
+     - Not built yet. Planned: ``supply_step`` read as AOUT - REF at every corner and in
+       mismatch, and a held-error row on the droop bench.
+   * - C3
+     - From REF at VSS, a stage of 44 to 50 kohm into 2.7 pF (140 ns) leaves REF about 3 mV short
+       of AOUT at the end of zero at ss_cold, toward VR.
+     - major
+     - To be built with hzw_gain: REF within 0.5 mV of AOUT at ZERO's fall at every corner,
+       slewing from VSS included.
+     - Not built yet. Planned: ``wake_zero_error`` and ``enable_to_valid`` at every corner, and
+       1.62 V 70 C in ``make crossings``.
+   * - C4
+     - Cutting the RF current to meet 1.2 mA with the resistors low takes DET's drop to about
+       18.5 mV at -36 dBm at ss_cold and ff_hot, which a gain of 3 can not lift past VR.
+     - major
+     - To be built with hzw_gain: a gain of 5 or more at every corner, DET's noise down to
+       0.8 mV rms, and det_burst read at the comparator's input.
+     - Not built yet. Planned: ``detect_m36_stretch`` at every corner, ``make sensitivity`` at
+       -33, -36 and -39 dBm, the noise bench.
+   * - C5
+     - Fourteen wake runs at about 9 CPU-minutes already fill the CI budget, so a gain stage, a
+       second mode and a slower extracted front end can not fit.
+     - major
+     - CI first (C6). The gain stage and the low-power mode are sized against the measured
+       budget in ``doc/design.md``.
+     - ``.ci/run`` on a clean clone with an empty HOME, its wall and CPU time in the README.
+   * - C6
+     - On a clean clone with an empty HOME, ``.ci/run`` took 42 minutes and 249 CPU-minutes and
+       every wake run at -30 dBm hit its 10-minute time-out, which is wall clock; a wake run at
+       tt alone was killed after 9.6 CPU-minutes.
+     - blocker
+     - ngspice holds trtol at 1 wherever XSPICE devices are present, so the carrier costs about
+       17 steps a cycle whatever the deck asks. The wake bench's bursts went from 2 us to 1 us
+       (the rise row's own length) and the deck uses KLU. The strong bench's bursts went to 1 us
+       and its trtol from 1 to 2, and the model bench's transistor burst to 1 us. The trip,
+       common-mode and quiet benches take longer steps on their slow ramps, and the model's
+       detector deck starts from its operating point. Each cheaper deck was run against the one before at tt and
+       ss_cold (table in ``doc/design.md``): frame_ok is unchanged, every rise, fall and valid
+       time moved by under 5 ns, the zero error by under 1 uV and the trip points by under 0.15 mV. Every bench's time-out is at
+       least three times its run time alone, and the longest rows come first so that their runs
+       start first. A wake run alone still takes 5.5 CPU-minutes and a strong run 2.3, against
+       the plan's 5 and 2; both are open in ``signoff/pending`` with their attempts in
+       ``doc/failures.md``.
+     - ``.ci/run`` on a clean clone with an empty HOME: 23.5 minutes and 131 CPU-minutes on
+       8 cores (commit 613d187). The table of runs and CPU time is in ``doc/design.md``.
+   * - C7
+     - The comparator was slow at ss_cold: the fall after the burst took 0.81, 0.90 and 0.94 us
+       at -30, -20 and -10 dBm, against 1 us.
+     - major
+     - The comparator's tail went from one bias unit to three (26 uA at tt), and its loads from
+       9:4 and 11:4 to 8:4 and 10:4, which keeps VR at code 11 at ff_hot at 48.2 mV. The
+       fall after -30, -20 and -10 dBm is now 0.37, 0.46 and 0.50 us at ss_cold, and at most
+       0.43 us at the crossings (``make crossings``). The faster first stage took away an
+       accidental cancellation in the zero from REF at VDDA, so the hold switch went from 4 to
+       8 um with a faster ZG pull-down (``doc/failures.md``).
+     - Bench ``strong`` at -10 dBm and, new, at -20 dBm at every corner (rows ``strong_pulse``,
+       ``strong_rise``, ``strong_fall`` and ``strong_pulse_m20``, ``strong_rise_m20``,
+       ``strong_fall_m20``); bench ``wake`` at -30 dBm (``detect_fall``,
+       ``detect_fall_mismatch``).
+   * - C8
+     - hzw_top hid the tank inductor inside hzw_rf with no pin for it, though the datasheet
+       calls it external.
+     - minor
+     - hzw_rf lost its inductor and hzw_top has a pin TANK. Every bench connects the lumped
+       8 nH of Q 8 between VDDA and TANK through one shared subcircuit,
+       ``bench/include/hzw_tank.spice``. The README's block diagram and the datasheet's port
+       table show the pin.
+     - Every bench that contains the RF stage (wake, quiet, sleep, strong, rfgain, bias, noise
+       and the model bench's decks). LVS of a drawn front end is not built yet.
+   * - C9
+     - The hysteresis code moves VR by about 0.9 mV a step, a tenth of a dB of sensitivity, so
+       the pin can not be used against chatter.
+     - minor
+     - To be built with hzw_gain: with the gain in front of the comparator, the code spans a
+       window of about 10 to 25 mV, with VF >= 18 mV and VR <= 50 mV at every code.
+     - Not built yet. The trip bench already runs every code at every corner (rows
+       ``trip_fall``, ``trip_rise``, ``trip_window``).

@@ -21,60 +21,84 @@ makes, and the threshold rests on the comparator's offset, hysteresis, injection
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/hazewake.toml` that `.ci/run` makes
-(report in build/signoff/hazewake/report.json). The view column says what was simulated:
-"extracted" is the drawn core (hzw_core, DRC clean and LVS matched) as signoff extracts it, with
-the bias, the RF stage and its lumped 8 nH load as schematics and estimated wire loads between the
-blocks; "schematic" has no drawn block in it.
+Every figure below comes from the run `signoff run signoff/hazewake.toml` that `.ci/run` made on a
+clean clone at commit 613d187 (2026-12-21; report in build/signoff/hazewake/report.json). The view
+column says what was simulated: "extracted" is the drawn core (hzw_core, DRC clean and LVS
+matched) as signoff extracts it, with the bias, the RF stage and the lumped 8 nH tank inductor as
+schematics and estimated wire loads between the blocks; "schematic" has no drawn block in it.
+Where the wake bench gives a figure for each of its two windows, the worse is shown.
 
 | row (limit) | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | one clean pulse per burst, two windows, whole circuit with the sequencer (frame_ok = 1) | extracted | 1 | 1 | 1 |
-| rise after the burst's start (1 us) | extracted | 0.39 us | 0.59 us | 0.35 us |
-| fall after the burst's end (1 us) | extracted | 0.56 us | 0.81 us | 0.37 us |
-| enable to valid, comparator input settled to 1 mV (2 us; stretch 1.5 us) | extracted | 1.23 us | 1.23 us | 1.23 us |
+| rise after the burst's start (1 us) | extracted | 0.17 us | 0.25 us | 0.18 us |
+| fall after the burst's end (1 us) | extracted | 0.27 us | 0.37 us | 0.18 us |
+| enable to valid, comparator input settled to 1 mV (2 us; stretch 1.5 us) | extracted | 1.266 us | 1.264 us | 1.258 us |
 | output edges with no input, 200 us and a 20 mV supply step (0) | extracted | 0 | 0 | 0 |
-| greatest REF - DET through that window (5 mV, project's row) | extracted | 0.96 mV | 0.90 mV | 0.66 mV |
-| held reference droop over 200 us (2 mV) | extracted | 0.31 mV | 0.28 mV | 0.62 mV |
-| analog sleep current (25 nA) | extracted | 4.7 nA | 4.5 nA | 5.0 nA |
-| active current at 1.8 V and 27 C (1.2 mA) | extracted | 1.11 mA | | |
+| greatest REF - DET through that window (5 mV, project's row) | extracted | 2.13 mV | 1.97 mV | 1.53 mV |
+| held reference droop over 200 us (2 mV) | extracted | 0.31 mV | 0.28 mV | 0.73 mV |
+| analog sleep current (25 nA) | extracted | 4.7 nA | 4.6 nA | 5.1 nA |
+| active current at 1.8 V and 27 C (1.2 mA) | extracted | 1.127 mA | | |
 | RF gain, M1's gate to the detector's input, 1.9 GHz (10 dB) | extracted load | 17.3 dB | 14.9 dB | 16.6 dB |
 | DET's drop under a -30 dBm burst (100 mV, project's row) | extracted | 160 mV | 110 mV | 106 mV |
 | bias start-up to 0.1%, worse of two starts (0.5 us) | schematic | 0.16 us | 0.24 us | 0.11 us |
-| falling trip point VF, default code (18 mV, project's row) | extracted | 28.5 mV | 23.7 mV | 33.2 mV |
-| rising trip point VR, default code (50 mV, project's row) | extracted | 42.3 mV | 37.9 mV | 47.2 mV |
-| zeroing error at the end of ZERO, whole circuit (0.5 mV, project's row) | extracted | 0.011 mV | 0.082 mV | 0.0005 mV |
-| -10 dBm burst: one pulse, rise, fall (1 us, project's rows) | extracted | 1, 0.30, 0.66 us | 1, 0.46, 0.94 us | 1, 0.20, 0.46 us |
-| -10 dBm burst: largest device voltage in hzw_rf (1.98 V, project's row) | extracted | 1.93 V | 1.72 V | 1.98 V (1.976) |
+| falling trip point VF, default code (18 mV, project's row) | extracted | 28.8 mV | 24.3 mV | 33.4 mV |
+| rising trip point VR, default code (50 mV, project's row) | extracted | 41.3 mV | 37.0 mV | 46.4 mV |
+| zeroing error at the end of ZERO, whole circuit (0.5 mV, project's row) | extracted | 0.010 mV | 0.074 mV | 0.0005 mV |
+| -20 dBm burst: one pulse, rise, fall (1 us, project's rows) | extracted | 1, 0.11, 0.34 us | 1, 0.24, 0.46 us | 1, 0.11, 0.25 us |
+| -10 dBm burst: one pulse, rise, fall (1 us, project's rows) | extracted | 1, 0.09, 0.37 us | 1, 0.14, 0.50 us | 1, 0.05, 0.28 us |
+| -10 dBm burst: largest device voltage in hzw_rf (1.98 V, project's row) | extracted | 1.93 V | 1.70 V | 1.976 V |
 | noise at the comparator input, estimate from .noise (1 mV, project's row, open) | extracted | 1.24 mV | 1.15 mV | 1.30 mV |
 | detection at -36 dBm (stretch) | extracted | missed | missed | missed |
-| envelope model's rise after a -30 dBm burst against the transistors' (25%, at tt) | model, and extracted | 3.9% (0.374 and 0.389 us) | | |
-| envelope model's noiseless sensitivity (-30 dBm, project's row) | model | -35.2 dBm | -32.5 dBm | -33.8 dBm |
+| envelope model's rise after a -30 dBm burst against the transistors' (25%, at tt) | model, and extracted | 3.6% (0.168 and 0.174 us) | | |
+| envelope model's noiseless sensitivity (-30 dBm, project's row) | model | -35.7 dBm | -33.2 dBm | -34.2 dBm |
 | sequencer testbench failures, and outputs unknown after reset (0) | RTL in Icarus | 0, 0 | | |
 | sequencer after the stock flow: routing violations (0), worst setup and hold slack at the slow and fast Liberty with 5% derate (0 ns) | routed | 0, 9.35 ns, 0.19 ns | | |
 
-In mismatch (10 samples at tt) the rise stays under 0.50 us and the fall under 0.67 us, and no
-sample at any corner gives a false edge in the quiet window or lifts REF - DET over 1.03 mV across
-the supply step. Over 30 samples the trip points at 3 sigma are VF >= 20.5 mV at ss_cold and
-VR <= 44.7 mV at tt; 300 samples at tt and ss_cold are in `records/mismatch300.md` (VF's sigma
-1.2 mV, no sample outside a limit). The hysteresis code moves VR by 0.9, 0.8 and 0.9 mV a step at
-tt and leaves VF within 0.1 mV. DET idles at 0.68 to 0.72 V over the corners and at 0.66 to
-0.67 V at 1.62 V and 70 C. The drawn core alone (`signoff run signoff/hzw_core.toml`) ends in
-SIGNOFF PASS: no DRC error in KLayout's deck or Magic's full rules, LVS matched, 16,167 um2.
+Every fall is within the 0.6 us that the plan budgets for it, the -10 dBm burst at ss_cold
+(0.50 us) included, where the comparator with its earlier one-unit tail took 0.94 us. The
+comparator's tail is now three bias units, and the hold switch is twice as wide (`doc/design.md`).
+The comparator's input settles to 1 mV 1.266 us after EN at worst, about 35 ns after VALID rises
+and 15 ns past the 20 cycles that the plan allows, well inside the 1.5 us stretch row. ZG's
+pull-down, now four times wider, kicks DET by about 12 mV as the switch opens, and DET takes about
+100 ns to recover, so REF - DET is still about 2 mV at RELEASE. That tail is also the quiet
+bench's greatest REF - DET (2.13 mV at tt); the 20 mV supply step itself moves REF - DET by about
+0.5 mV.
 
-The lowest burst level that gives one clean pulse per burst is -33 dBm at tt and -30 dBm at
-ss_cold and ff_hot (`records/sensitivity.md`). At the crossings of the supply and temperature
-ranges and the passives' corners every block works and every window gives one clean pulse
-(`records/crossings.md`); DET's drop falls to 93 to 99 mV at three of them, and at tt with the
-resistors low the macro draws 1.43 mA.
+In mismatch (10 samples at tt) the rise stays under 0.21 us and the fall under
+0.32 us, and no sample at any corner gives a false edge in the quiet window or lifts
+REF - DET over 2.17 mV across the supply step. Over 30 samples the trip points at 3
+sigma are VF >= 20.3 mV at ss_cold and VR <= 44.9 mV at tt. The hysteresis code moves VR
+by about 0.9 mV a step and leaves VF within 0.2 mV. DET idles at 0.68 to 0.72 V over
+the corners and at 0.66 to 0.67 V at 1.62 V and 70 C. The drawn core alone
+(`signoff run signoff/hzw_core.toml`) ends in SIGNOFF PASS: no DRC error in KLayout's deck or
+Magic's full rules, LVS matched, 16,167 um2.
+
+The lowest burst level that gives one clean pulse per burst is -33 dBm at tt and ss_cold and
+-30 dBm at ff_hot (`records/sensitivity.md`; ss_cold reached only -30 dBm with the one-unit tail).
+At the crossings of the supply and temperature ranges and the passives' corners every block
+works, every window gives one clean pulse, and the fall after a -20 or -10 dBm burst stays under
+0.43 us (`records/crossings.md`). Three rows miss there and stand in `signoff/pending`: DET's drop
+falls to 93 to 99 mV at three crossings, at tt with the resistors low the macro draws 1.45 mA, and
+at ff, 1.98 V and -20 C M2's VDS reaches 2.09 V under a -10 dBm burst. These two records and
+`records/mismatch300.md` were made at commit dadae34, with the three-unit tail and the wide hold
+switch.
+
+`.ci/run` on a clean clone with an empty HOME took 23.5 minutes and 131 CPU-minutes on 8 cores
+(2026-12-21, commit 613d187). A wake run alone at tt takes 5.5 CPU-minutes and a strong run 2.3,
+over the 5 and 2 that the plan asks, so both stand in `signoff/pending`. The cost of each bench,
+and how the benches were made cheaper without moving their figures, are in `doc/design.md`.
 
 The model's figures come from the model bench, a command that takes the model's parameters from
 block simulations of the extracted core at the same corner and then runs one burst on the model
-and on the transistors. Over 1000 beacon windows with noise, the model loses no frame from -34 dBm
-up at tt and from -32 dBm up at ss_cold (`records/fer.md`, `make fer`). Three planted faults are
+and on the transistors. Over 1000 beacon windows with noise, the model lost no frame from -34 dBm
+up at tt and from -32 dBm up at ss_cold (`records/fer.md`, `make fer`). That record was made at
+commit abd8670, with the comparator's one-unit tail and the model bench's 2 us burst, and has not
+been run again since. Three planted faults are
 caught in the run: the bias's start-up injector left open (bias_startup), ZERO held 15 cycles
 (sequencer_bench), and the tank capacitor sized for the 2.4 GHz band, which moves the model's
-sensitivity to between -29.7 and -26.0 dBm over the corners (model_sensitivity). A fourth, in the drawn core's layout, is in
+sensitivity to between -30.4 and -26.2 dBm over the corners, past -30 dBm at two of them
+(model_sensitivity). A fourth, in the drawn core's layout, is in
 `signoff/hzw_core.toml`. The datasheet for users of the macro is `doc/datasheet.md`, made by
 `make datasheet` from a whole run.
 

@@ -84,8 +84,9 @@ hzw_seq runs on CLK and takes EN in through a two-flop synchroniser:
 | EN falls, or RST_N | every output falls at once, with no clock edge |
 
 VALID thus follows EN by 19 to 20 cycles, depending on EN's phase to CLK. The simulated figure
-is the enable_to_valid row below. While ZERO is high the reference copies DET, so the timer must
-raise EN at least 20 cycles (1.25 us) before the burst can arrive. CLK may stop while VALID is
+is the enable_to_valid row below. While ZERO is high the reference copies DET, and REF - DET
+settles to within 1 mV up to about 40 ns after VALID rises, so the timer must raise EN at least
+21 cycles (1.31 us) before the burst can arrive. CLK may stop while VALID is
 high, and EN falling still puts the macro to sleep.
 
 ## Hysteresis codes

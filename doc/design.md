@@ -10,7 +10,10 @@ The detector, the sampled reference and the comparator are drawn as one cell, hz
 (`layout/hzw_core.py`). Every figure below names its run. "Extracted" means the drawn core
 extracted by signoff, with the bias and RF stage as schematics; "schematic" means all five
 blocks as netlists. The full run is `signoff run signoff/hazewake.toml` (report in
-build/signoff/hazewake/report.json).
+build/signoff/hazewake/report.json), and the figures of the operating points, the reference and
+the comparator below come from the one that `.ci/run` made at commit 613d187 (2026-12-21).
+Sections that name no such run describe figures from earlier runs, which the comparator's and
+the hold switch's changes at commit ac196c8 did not touch.
 
 ## Operating points at tt (1.8 V, 27 C)
 
@@ -18,9 +21,9 @@ build/signoff/hazewake/report.json).
 |---|---|---|
 | hzw_rf | 0.95 mA | M1 is 90 fingers at 5 uA/um (gm/ID 15, gm 15 mS), 45 times its cascoded replica |
 | hzw_bias | 108 uA | constant-gm unit of 10 uA, its mirror outputs, and the 40 uA detector replica |
-| hzw_core | 49 uA | the detector's 40 uA, and one bias unit in the comparator's tail |
+| hzw_core | 66 uA | the detector's 40 uA, and three bias units in the comparator's tail (26 uA) |
 
-The whole macro draws 1.11 mA at tt (wake bench, `iactive_ma`, extracted), within the
+The whole macro draws 1.127 mA at tt (wake bench, `iactive_ma`, extracted), within the
 specification's 1.2 mA. The constant-gm core follows its poly resistor, so at tt with the
 resistors at their low corner the macro draws 1.43 mA (`records/crossings.md`).
 
@@ -58,28 +61,38 @@ loop (diode through RG, gate on Cc) settles from a 1 uA step with about 1% overs
 
 ## Reference and hold
 
-The hold capacitor returns to VSS, as DET does. The switch is nfet_01v8_lvt, W/L = 4/1, gated
-from VDDA through two inverters; a half-size dummy on REF, driven in antiphase, takes back half
-of its channel charge. The remaining injection moves REF down, away from the trip, by 0.1 to
-0.7 mV. In sleep REF is pulled to VSS, so every zero starts from below DET.
+The hold capacitor returns to VSS, as DET does. The switch is nfet_01v8_lvt, W/L = 8/1, gated
+from VDDA through two inverters, and a half-size dummy on REF, driven in antiphase, takes back half
+of its channel charge. ZG's pull-down is four times the minimum width, so the switch is off before
+ZB turns the dummy on. With a minimum pull-down the dummy drew its charge from DET through the
+still-closed switch and cancelled little. The remaining injection moves REF down, away from the
+trip, by 0.15 to 1.33 mV (refhold bench). The sharper ZG edge also kicks DET by about 12 mV as
+the switch opens. DET recovers in about 100 ns, so REF - DET is still about 2 mV at RELEASE and
+settles to 1 mV about 35 ns after VALID (enable_to_valid, 1.266 us at worst). In sleep REF is
+pulled to VSS, so every zero starts from below DET.
 
 While ZERO is high, DET drives CV, the hold capacitor and the comparator's inputs through RL: about
 90 ns at tt. From REF at VSS the zero error stays under 0.1 mV at every corner (wake and quiet
-benches). From REF held at VDDA through sleep, which the design never gives but the refhold bench
-checks, it is 0.26 mV at ss_cold.
+benches, 0.074 and 0.056 mV at ss_cold). From REF held at VDDA through sleep, which
+the design never gives but the refhold bench checks, it is 0.30 mV at ss_cold with DET at the top of
+its window. The switch was 4 um wide until the comparator's tail grew. The slow first stage of
+the one-unit tail had dragged REF and DET down together late in zero, which hid a settling error
+of about 1.8 mV in that case (`doc/failures.md`).
 
 ## Comparator
 
-The input pair is nfet_01v8_lvt, eight fingers of 8/1.25 a side (80 um2), in common centroid, in
-weak inversion. Each side of the first stage has a PMOS diode and a cross-coupled PMOS driven from
-the other side, all built from one 12/2 unit: M3 (diode on A) nine units, M4 four, M6 (diode on
-B) four and M5 eleven. VF follows M4/M3 and VR follows M5/M6, so both sit on the REF side of zero.
+The input pair is nfet_01v8_lvt, eight fingers of 8/1.25 a side (80 um2), in common centroid, near
+weak inversion. Its tail is three bias units (26 uA at tt, 18 uA at ss_cold, 38 uA at ff_hot),
+three W/L = 4/2 fingers mirrored from one diode in hzw_bias. Each side of the first stage has a
+PMOS diode and a cross-coupled PMOS driven from the other side, all built from one 12/2 unit: M3
+(diode on A) eight units, M4 four, M6 (diode on B) four and M5 ten. VF follows M4/M3 and VR follows M5/M6, so both sit on the REF side of zero.
 The hysteresis code switches one (HYS0) or two (HYS1) trims of 1.5/2 beside M5, on top of one that
 is always on, so the code moves VR in even steps and leaves VF in place.
 
 The kit's matching constants (5.46 mV um for nfet_01v8_lvt, 5.86 mV um for pfet_01v8) give a
 sigma of 0.86 mV from the pair, and, with the loads' share at their gm/ID ratio of 0.7, 1.0 mV
-on VF and 0.9 mV on VR. Thirty samples in the trip bench give 1.0 mV on both (schematic).
+on VF and 1.0 mV on VR. Thirty samples in the trip bench put the 3-sigma points at 20.3 mV (VF,
+ss_cold) and 44.9 mV (VR, tt).
 
 When the first stage flips, A and B swing about 0.9 V in opposite directions. Through the pair's
 gate-drain capacitance that moved the held REF by 7 mV with this pair, and by 21 mV with a 16
@@ -92,22 +105,35 @@ Trip points in mV, trip bench, extracted, at the rising trip of each code and th
 
 | code (HYS1 HYS0) | VF at tt | VR at tt | VF, VR at ss_cold | VF, VR at ff_hot |
 |---|---|---|---|---|
-| 00 | 28.5 | 41.4 | 23.6, 37.0 | 33.2, 46.3 |
-| 01 (default) | 28.5 | 42.3 | 23.7, 37.9 | 33.2, 47.2 |
-| 10 | 28.5 | 43.1 | 23.7, 38.7 | 33.2, 48.1 |
-| 11 | 28.6 | 43.9 | 23.8, 39.5 | 33.3, 49.0 |
+| 00 | 28.8 | 40.3 | 24.3, 36.0 | 33.2, 45.5 |
+| 01 (default) | 28.8 | 41.3 | 24.3, 37.0 | 33.4, 46.4 |
+| 10 | 28.9 | 42.0 | 24.3, 37.8 | 33.3, 47.3 |
+| 11 | 29.0 | 42.9 | 24.3, 38.4 | 33.3, 48.2 |
 
-The steps between codes are 0.9, 0.8 and 0.9 mV at tt. The trip points are those of a 1 mV/us
+The steps between codes are about 0.9 mV at tt. The trip points are those of a 1 mV/us
 ramp: the first stage regenerates slowly near its trip points, so a slower ramp narrows the window
 (at tt, about 10 mV at 0.1 mV/us against 12 at 1 mV/us on the schematic).
 
-The comparator is the slowest part of the signal path. With the load units at L = 2 its first
-stage carries about 2 pF on B, and OUT rises 0.39 us and falls 0.56 us after the burst at tt, and
-0.59 and 0.81 us at ss_cold (wake bench, extracted), inside 1 us but with less margin than the
-first cut had. After a -10 dBm burst the fall takes 0.94 us at ss_cold (strong bench, extracted),
-because DET recovers from further down. A second bias unit in the tail would halve the first
-stage's slewing time, but it would also raise VR by about 4% and put code 11 over 50 mV at
-ff_hot, so the load ratios would have to be redone with it.
+With the load units at L = 2 the first stage carries about 2 pF on B. After a burst B sits near
+VDDA, and once DET is back past VF only part of the tail is left to pull B down, so the tail
+current sets the fall. With one bias unit the fall after a -10 dBm burst took 0.94 us at ss_cold,
+0.58 us of it B's slew. Three units bring B's slew to 0.22 us, and DET's own recovery (about
+0.19 us at ss_cold) is now the largest part. The three-unit tail moves the pair toward moderate
+inversion, which raised VF by about 20% and VR by 6% with the old 9:4 and 11:4 loads, so M3 and M5
+each lost a unit. A fourth unit would gain only 0.05 us.
+
+OUT's delays after the burst's start and end, in us (rise, fall), extracted:
+
+| burst | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| -30 dBm | 0.17, 0.27 | 0.25, 0.37 | 0.18, 0.18 | wake, whole circuit, worse window |
+| -30 dBm | 0.22, 0.27 | 0.31, 0.37 | 0.20, 0.18 | strong, `--at pin_dbm=-30` (no row) |
+| -20 dBm | 0.11, 0.34 | 0.24, 0.46 | 0.11, 0.25 | strong |
+| -10 dBm | 0.09, 0.37 | 0.14, 0.50 | 0.05, 0.28 | strong |
+
+Every fall is within the 0.6 us that the plan budgets. The -30 dBm line of the strong bench comes
+from `signoff sim signoff/hazewake.toml strong --corner tt,ss_cold,ff_hot --samples 0 --at
+pin_dbm=-30` on the circuits of commit ac196c8; the other lines come from the CI run named above.
 
 ## Signal at the worst corners
 
@@ -134,13 +160,14 @@ above the idle input.
 
 `layout/hzw_core.py` draws hzw_core in 141.7 by 114.1 um. The comparator sits above a port bus,
 and the detector and the reference hold below it. The input pair is one row in common centroid
-(A B B A twice) with dummies, and the neutralisation fingers at its two ends. The thirty load
-units form one row, with M4 and M6 centred and M3 and M5 within 0.06 of a finger. The hold switch
-and its dummy share one strip beside the hold capacitor. A VSS track separates the INP and INN
+(A B B A twice) with dummies, and the neutralisation fingers at its two ends. The 28 load units
+form one row, M7 and M8 at its ends and the 26 matched units between them mirrored about a central
+pair of M5 units, so M3, M4, M5 and M6 share one centroid.
+The hold switch (two fingers of 4 um) and its dummy share one strip beside the hold capacitor. A VSS track separates the INP and INN
 wires, and DET and REF couple by 3.1 fF (extraction). The picture is `doc/hzw_core_layout.png`.
 
 `signoff/hzw_core.toml` judges the core alone: DRC (KLayout's deck and Magic's full rules), LVS,
-extraction, and the held reference's droop over 200 us (0.31, 0.28 and 0.62 mV at tt, ss_cold and
+extraction, and the held reference's droop over 200 us (0.31, 0.28 and 0.73 mV at tt, ss_cold and
 ff_hot, extracted). A planted layout fault, the hold capacitor's top plate left without its via,
 must fail LVS.
 
@@ -182,13 +209,12 @@ schematics (`bench/model/`):
 | comparator.spice | VF and VR at the default code from a 1 mV/us ramp, and OUT's delay after a 160 mV step; tau_rise and tau_fall are fitted on the model driven by that step's own waveform |
 | burst.spice | the transistors' delay after a 1 us burst at -30 dBm, which the model then runs too |
 
-In `signoff sim signoff/hazewake.toml model --corner tt,ss_cold,ff_hot` the model's rise is
-0.374 us against the transistors' 0.389 us at tt (3.9%), and the fall 0.540 against 0.559 us.
-At ss_cold the model is 12% fast, because one time constant fitted at 160 mV of overdrive is too
-short for the 90 mV that a -30 dBm burst gives there. The row model_agreement holds tt to 25%.
-The model's noiseless sensitivity is -35.2, -32.5 and -33.8 dBm at tt, ss_cold and ff_hot (row
-model_sensitivity, -30 dBm), which a tank capacitor sized for the 2.4 GHz band moves to -29.7 to
--26.0 dBm over the corners (the planted fault tank_cap_wrong_band, in the faults check of
+In the CI run named above the model's rise is 0.168 us against the transistors' 0.174 us at tt
+(3.6%), and its fall 0.250 against 0.272 us. At ss_cold and ff_hot the rise differs by 5.9%
+and 8.7%, which no row judges; the row model_agreement holds tt to 25%. The model's noiseless
+sensitivity is -35.7, -33.2 and -34.2 dBm at tt, ss_cold and ff_hot (row
+model_sensitivity, -30 dBm), which a tank capacitor sized for the 2.4 GHz band moves to -30.4 and -26.2
+dBm over the corners (the planted fault tank_cap_wrong_band, in the faults check of
 `signoff run signoff/hazewake.toml`).
 
 Devices are silent in transient, so the model's noise is added as sampled waveforms, and the
@@ -196,8 +222,79 @@ result is an estimate. DET's own noise, mostly flicker of MD and its replica, ca
 through a square law at zero input, so it enters before the model's DET pole, with the density
 that .noise gives at DET divided by that pole. The RF stage's input noise at 1.9 GHz goes onto the
 envelope in phase and in quadrature. `tools/fer.py` draws both from seeded Gaussian noise at
-25 MHz, and `make fer` runs 1000 beacon windows at each level (records/fer.md, doc/fer.png).
+25 MHz, and `make fer` runs 1000 beacon windows at each level (records/fer.md, doc/fer.png). The
+record below was made at commit abd8670, with the comparator's one-unit tail and the model bench's
+2 us burst, and has not been run again.
 No frame is lost from -34 dBm up at tt and from -32 dBm up at ss_cold, and every frame is missed
 2 dB below those levels. At the edge a frame fails by a late rise rather than a false edge: at
 -35 dBm at tt, 34 of 1000 rise more than 1 us after the burst starts. The trip points lie 20 to 36
 times the noise away from the idle input, so the steps are as steep as the noiseless sensitivity's.
+
+## Simulation cost
+
+Nearly all of CI's time goes into the 1.9 GHz carrier. ngspice needs about 17 steps a carrier
+cycle to keep the Q-8 tank in tune, and wherever XSPICE devices are present (the sequencer's
+d_cosim bridges) it holds trtol at 1, whatever the deck sets. A microsecond of burst then costs
+about 32,000 steps of the whole circuit, while a whole wake window without one costs a few
+hundred. So every burst is as short as its rows allow. The rise is judged within 1 us, so the
+wake, strong and model benches use bursts of 1 us. The strong deck has no XSPICE devices and runs
+at trtol = 2 (at 3 its rise moved 14 ns at ss_cold). KLU takes about a tenth off each step, and
+the slow ramps of the trip, common-mode and quiet benches take steps of 100 ns.
+
+Each cheaper deck was checked against the one before it on the same circuit, at tt and ss_cold,
+mostly before the comparator's tail grew:
+
+| bench, corner | figure | before | after |
+|---|---|---|---|
+| wake, tt | frame_ok; rise, fall (us, both windows) | 1; 0.3898, 0.3828; 0.5593, 0.5592 | 1; 0.3898, 0.3828; 0.5591, 0.5590 |
+| wake, tt | valid_us; zero error (mV) | 1.2315; 0.01058 | 1.2310; 0.01046 |
+| wake, ss_cold | frame_ok; rise, fall (us, both windows) | 1; 0.5946, 0.5856; 0.8144, 0.8147 | 1; 0.5946, 0.5856; 0.8098, 0.8102 |
+| wake, ss_cold | valid_us; zero error (mV) | 1.2315; 0.08149 | 1.2310; 0.08069 |
+| strong -10 dBm, tt | rise, fall (us); rf_burst_vmax (V) | 0.3003, 0.6555; 1.931 | 0.3009, 0.6554; 1.934 |
+| strong -10 dBm, ss_cold | rise, fall (us); rf_burst_vmax (V) | 0.4642, 0.9414; 1.72 | 0.4684, 0.9401; 1.703 |
+| model's transistor burst, tt | delay, fall (us); DET's drop (mV) | 0.3892, 0.5588; 160.9 | 0.3887, 0.5591; 161.8 |
+| trip, tt | VF, VR (mV) | 28.49, 42.29 | 28.61, 42.27 |
+| trip, ss_cold, three-unit tail | VF, VR (mV), 50 ns steps before | 24.14, 36.91 | 24.28, 36.97 |
+| common mode 0.6 V, tt, three-unit tail | VF, VR (mV) | 31.82, 41.80 | 31.83, 41.76 |
+
+The "before" decks are those of commit abd8670 (bursts of 2 us, the strong deck at trtol = 1, the
+model's burst at 50 ps steps, the trip ramp at 20 ns), run with `signoff sim` or, for the strong
+bench's stress at ss_cold, read from that commit's CI run. Every delay moved by under 5 ns and
+the zero error by under 1 uV. The stress figure of the strong bench is an RF peak sampled 17 to 21
+times a cycle, so it moves by up to 20 mV with the step; at ff_hot, where its margin is smallest,
+it is set by the footer's VGS (the supply) and did not move. The model's own burst went to 1 us
+too, and there its comparator state no longer saturates before the burst ends: the model's fall
+at tt went from 0.540 to 0.449 us against the transistors' 0.559 us, and its noiseless
+sensitivity from -35.2 to -34.8 dBm. Neither is a row; model_agreement compares the rise.
+
+The model's detector deck starts from its operating point with BIAS_EN and ZERO high, where it
+used to wake at 50 ps steps for 1.2 us. Its fitted figures are unchanged to four digits, and the
+injection, now read from a fully settled start, moved by 5 uV at tt and 28 uV at ss_cold.
+
+The runs that CI makes, and their time in the CI run named above (each run is one thread, and
+eight ran at once, so a run's time there is close to its CPU time under full load):
+
+| bench | runs in CI | s a run in CI | CPU-minutes in CI |
+|---|---|---|---|
+| wake | 16: three corners at -30 dBm, 10 mismatch samples at tt, three corners at -36 dBm | 315 | 84.0 |
+| model | 6: three corners, and three for the fault tank_cap_wrong_band | 182, and 191 under the fault | 18.7 |
+| strong | 6: three corners at -10 and at -20 dBm | 93 | 9.3 |
+| quiet | 33: three corners, and 10 mismatch samples at each | 11.5 | 6.3 |
+| trip | 78: three corners at each code and at the default, three at 1.62 V and 70 C, 30 mismatch samples at tt and ss_cold | 4.7 | 6.1 |
+| seq_flow | 1 (the stock flow on two cores) | 109 | 1.8 |
+| bias | 6: three corners, and three for the fault bias_injector_open | 20 and 14 | 1.7 |
+| sleep, rfgain, refhold, droop, noise | 3 each | 15, 11, 8, 4, 2.6 | 2.0 |
+| commonmode | 6: three corners at two levels | 6.1 | 0.6 |
+| seq_bench | 2: the bench, and the fault seq_zero_15_cycles | 0.1 | 0.0 |
+
+The runs add up to 131 CPU-minutes, and the rest of CI (building, the unit tests, extraction, and
+`signoff run signoff/hzw_core.toml`) to under a minute. Run alone at tt with `signoff sim ...
+--corner tt --samples 0 -j 1` under `/usr/bin/time`, signoff's own extraction included, a wake run
+took 5.5 CPU-minutes (6.7 in a first run while the host showed 5 to 7% steal time), the model
+bench 4.6 and the strong bench 2.3; that is over the 5 and 2 minutes that the plan asks of the
+wake and strong benches, and both stand in `signoff/pending`. Every bench's time-out is at least
+three times its run alone.
+
+signoff runs the faults after the rows, with two cores for each fault, so the three model runs of
+tank_cap_wrong_band take two turns. `.ci/run` on a clean clone with an empty HOME and 8 cores
+took 23.5 minutes and 131 CPU-minutes (2026-12-21, commit 613d187).

@@ -259,6 +259,21 @@ Trip and strong benches on the extracted core unless named, with the 1 us bursts
   and the carrier costs about 17 steps a cycle through both 2 us bursts. The bursts are now 1 us,
   as long as the rise row allows, and KLU takes a tenth off each step. Against the 2 us deck the
   rise, fall and valid times agree within 5 ns at tt and ss_cold (doc/design.md).
+- **The wake run alone still takes 5.5 CPU-minutes at tt, against the plan's 5 (open).** Three
+  attempts, each compared with the deck before at tt and ss_cold (extracted core; the third with
+  bursts of 1.2 us):
+  1. Bursts of 1 us and KLU: from about 10 to 5.5 CPU-minutes; every delay within 5 ns. Kept.
+  2. `.option xtrtol=2`, which overrides the trtol of 1 that XSPICE holds: 3.2 minutes, but at
+     ss_cold the rise moved by 29 ns, the fall by 44 ns and DET's drop from 109 to 97 mV, because
+     the detuned tank sits on its slope there. Not kept.
+  3. `.option bypass=1`: no saving, and the rise moved by 35 ns at tt. Not kept.
+- **The strong run alone still takes 2.3 CPU-minutes, against the plan's 2 (open).** Bursts of
+  1 us, KLU and trtol = 2 brought it from 5.4 minutes. trtol = 3 took it to 1.7 minutes but moved
+  the rise by 14 ns at ss_cold, and a fixed 33 ps step at the default trtol took longer (4.6
+  minutes). Neither was kept.
+- **The model's transistor burst read its rise 45 ns late with a 1 ns step.** The burst starts from
+  nothing, and 1 ns steps alias the carrier, so the error control saw it late. 200 ps steps (2.6 a
+  cycle) see it from the first cycle.
 - **valid_us moved by 13 ns when only the bursts were shortened.** Window 2 then opened at another
   phase of the free-running CLK, so the synchroniser took a different share of a cycle. Window 2
   now opens a whole number of clock periods earlier than before, and valid_us agrees within 1 ns.
