@@ -28,8 +28,9 @@ XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 * At the default trtol of 7 the carrier gets 8 steps a cycle, and trapezoidal integration then
 * detunes the Q 8 tank: TANK's peak came out 0.15 V high at ff_hot. trtol = 2 gives about 17 steps
-* a cycle. Against trtol = 1 the delays agree within 3 ns and the row's stress within 3 mV, while
-* TANK's own peak, which no row reads, moves by 30 mV at ff_hot.
+* a cycle. Against trtol = 1 and 2 us bursts the delays agree within 5 ns at tt and ss_cold. The
+* stress figure is an RF peak sampled 17 to 21 times a cycle and moves with the step by up to
+* 20 mV (3 mV at tt); at ff_hot the footer's VGS, the supply, sets it.
 .option trtol=2 klu
 .tran 10p 3.6u 0 10n
 .control

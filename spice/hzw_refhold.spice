@@ -11,7 +11,7 @@ XIZ2N ZG ZB VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94
 XIZ2P ZG ZB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * switch and half-size dummy
-* lvt, L = 1: about 0.2 V of overdrive at ss_cold with DET at 0.72 V, Ron about 2 kohm.
+* lvt, L = 1: about 0.2 V of overdrive at ss_cold with DET at 0.72 V, Ron about 1.5 kohm there.
 * W = 8, because with the comparator's three-unit tail the first stage settles early in zero and
 * no longer drags REF and DET together at its end: from REF at VDDA with DET at 0.81 V, a 4 um
 * switch left 1.1 mV at ss_cold.
