@@ -312,7 +312,10 @@ and stands in ``signoff/pending``.
        the plan's 5 and 2; both are open in ``signoff/pending`` with their attempts in
        ``doc/failures.md``.
      - ``.ci/run`` on a clean clone with an empty HOME: 23.5 minutes and 131 CPU-minutes on
-       8 cores (commit 613d187). The table of runs and CPU time is in ``doc/design.md``.
+       8 cores (commit 613d187), and 26.6 minutes and 151 CPU-minutes for the same benches an
+       hour later on a host with steal time (commit a2ebfea), so the budget is not met with any
+       margin and stays open in ``signoff/pending``. The table of runs and CPU time is in
+       ``doc/design.md``.
    * - C7
      - The comparator was slow at ss_cold: the fall after the burst took 0.81, 0.90 and 0.94 us
        at -30, -20 and -10 dBm, against 1 us.

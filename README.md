@@ -85,7 +85,10 @@ at ff, 1.98 V and -20 C M2's VDS reaches 2.09 V under a -10 dBm burst. These two
 switch.
 
 `.ci/run` on a clean clone with an empty HOME took 23.5 minutes and 131 CPU-minutes on 8 cores
-(2026-12-21, commit 613d187). A wake run alone at tt takes 5.5 CPU-minutes and a strong run 2.3,
+(2026-12-21, commit 613d187). A second run of the same circuits and benches an hour later (commit
+a2ebfea, which changed only comments and documents) took 26.6 minutes and 151 CPU-minutes, over
+the 25 minutes and 150 CPU-minutes that CI is allowed: this host showed 5 to 7% steal time that
+hour, and the budget has too little margin to absorb it. That item stands in `signoff/pending`. A wake run alone at tt takes 5.5 CPU-minutes and a strong run 2.3,
 over the 5 and 2 that the plan asks, so both stand in `signoff/pending`. The cost of each bench,
 and how the benches were made cheaper without moving their figures, are in `doc/design.md`.
 

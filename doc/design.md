@@ -297,4 +297,7 @@ three times its run alone.
 
 signoff runs the faults after the rows, with two cores for each fault, so the three model runs of
 tank_cap_wrong_band take two turns. `.ci/run` on a clean clone with an empty HOME and 8 cores
-took 23.5 minutes and 131 CPU-minutes (2026-12-21, commit 613d187).
+took 23.5 minutes and 131 CPU-minutes (2026-12-21, commit 613d187: 15.1 minutes of rows and 7
+minutes of faults). The same circuits and benches took 26.6 minutes and 151 CPU-minutes an hour
+later (commit a2ebfea: 17.6 and 7.9 minutes), while the host showed 5 to 7% steal time, so the
+budget is met only with no margin, and it stays open in `signoff/pending`.
