@@ -20,7 +20,7 @@ Xbias vdda_bias 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 Rrf rfin 0 50
 Xrf vdda 0 rfin tank nb_rf nb_cas en hzw_rf
 Xtank vdda tank hzw_tank
-Xcore vdda 0 tank nb_det nb_cmp en en 0 vdda 0 out det ref hzw_core
+Xcore vdda 0 tank nb_det nb_cmp en en en 0 vdda 0 out det aout ref hzw_core
 XLD out 0 0 vdda vdda load_y sky130_fd_sc_hd__buf_2
 
 * loop check: once the second start has settled, 1 uA is drawn from NB_DET in a 10 ns step, and

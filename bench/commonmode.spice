@@ -1,7 +1,7 @@
 commonmode: comparator trip points against its input common mode, in the drawn core
-* The core's detector drives DET, so a source through 1 kohm of poly overrides it and sets the
-* common mode, within a few mV (the detector's RL and MD differ by at most 5 uA over this range).
-* ZERO stays low, so REF is free, and it ramps through +-60 mV about the common mode.
+* The gain stage drives AOUT, so a source through 1 kohm of poly overrides it and sets the common
+* mode, within the stage's current times 1 kohm (printed as aout_v). ZERO and AUTOZERO stay low,
+* so REF is free, and it ramps through +-60 mV about the common mode.
 .param cm = 0.75
 .param hys = 1
 .param h0 = {vdd*(hys - 2*floor(hys/2))}
@@ -16,14 +16,14 @@ VH0 h0 0 {h0}
 VH1 h1 0 {h1}
 
 XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
-XCORE vdda 0 vdda nbdet nbcmp en 0 rel h0 h1 out inn inp hzw_core
+XCORE vdda 0 vdda nbdet nbcmp en 0 0 rel h0 h1 out det inp inn hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
-* common mode on DET, ramp on REF
-VINN innx 0 {cm}
-XRINN innx inn 0 sky130_fd_pr__res_high_po W=1 L=3
-VINP inpx 0 pwl(0 {cm} 2u {cm} 62u {cm+0.06} 182u {cm-0.06} 242u {cm})
-XRINP inpx inp 0 sky130_fd_pr__res_high_po W=1 L=83
+* common mode on AOUT (INP), ramp on REF (INN)
+VINP inpx 0 {cm}
+XRINP inpx inp 0 sky130_fd_pr__res_high_po W=1 L=3
+VINN innx 0 pwl(0 {cm} 2u {cm} 62u {cm-0.06} 182u {cm+0.06} 242u {cm})
+XRINN innx inn 0 sky130_fd_pr__res_high_po W=1 L=83
 
 .save v(inp) v(inn) v(out) v(vdda)
 * as in the trip bench: against 20 ns steps, 100 ns move the trip points by under 0.05 mV
@@ -34,11 +34,11 @@ let vhalf = v(vdda)[0]/2
 let diff = v(inp) - v(inn)
 meas tran vr find diff when v(out)=vhalf rise=1
 meas tran vf find diff when v(out)=vhalf fall=1
-meas tran inn_v avg v(inn) from=1.5u to=2u
+meas tran aout_v avg v(inp) from=1.5u to=2u
 let vr_mv = vr*1000
 let vf_mv = vf*1000
 echo "vr_mv = $&vr_mv"
 echo "vf_mv = $&vf_mv"
-echo "inn_v = $&inn_v"
+echo "aout_v = $&aout_v"
 .endc
 .end

@@ -1,10 +1,10 @@
-quiet: the whole macro awake for 200 us with no input, and a 20 mV step on VDDA halfway
+quiet: the whole macro awake for 200 us with no input, and a 20 mV step on VDDA late in the window
 .include bench/include/hzw_seq_cosim.spice
 .include spice/hzw_top.spice
 .include bench/include/hzw_tank.spice
 
-* VDDA steps up by 20 mV in 100 ns at 101 us
-VDDA vdda 0 pwl(0 {vdd} 101u {vdd} 101.1u {vdd+0.02})
+* VDDA steps up by 20 mV in 100 ns at 191 us, where the reference's droop has built up
+VDDA vdda 0 pwl(0 {vdd} 191u {vdd} 191.1u {vdd+0.02})
 VDDD vddd 0 {vddd}
 
 * enable, clock, reset through 1 kohm
@@ -18,16 +18,16 @@ RCLK clkx clk 1k
 VRST rstx 0 pwl(0 0 0.2u 0 0.202u {vddd})
 RRST rstx rst_n 1k
 
-XSEQ vddd 0 en clk rst_n bias_en zero release valid hzw_seq_harness
+XSEQ vddd 0 en clk rst_n bias_en zero autozero release valid hzw_seq_harness
 
 * no input: RFIN sees its 50 ohm source at rest
 RSRC rfin 0 50
 
-XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero autozero release vdda 0 out hzw_top
 XTANK vdda tank hzw_tank
 XLOAD out 0 0 vddd vddd outb sky130_fd_sc_hd__inv_1
 
-.save v(en) v(zero) v(valid) v(out) v(xtop.ref) v(xtop.det)
+.save v(en) v(zero) v(valid) v(out) v(xtop.ref) v(xtop.det) v(xtop.aout)
 * against 30 ns steps, 100 ns steps move REF - DET by 0.01 mV and save a quarter of the run
 .tran 10n 201.5u 0 100n
 .control
@@ -36,6 +36,7 @@ set wr_singlescale
 run
 let ref = v(xtop.ref)
 let det = v(xtop.det)
-wrdata quiet.txt en zero valid out ref det
+let aout = v(xtop.aout)
+wrdata quiet.txt en zero valid out ref det aout
 .endc
 .end

@@ -13,7 +13,7 @@ Rs src rfin 50
 Xbias vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 Xrf vdda_rf 0 rfin tank nb_rf nb_cas en hzw_rf
 Xtank vdda_rf tank hzw_tank
-Xcore vdda 0 tank nb_det nb_cmp en 0 0 vdda 0 out det ref hzw_core
+Xcore vdda 0 tank nb_det nb_cmp en 0 0 0 vdda 0 out det aout ref hzw_core
 
 * estimated wiring of TANK between the stage and the detector
 Cwire tank 0 20f

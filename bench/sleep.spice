@@ -14,19 +14,22 @@ RCLK clkx clk 1k
 VRST rstx 0 pwl(0 0 0.2u 0 0.202u {vddd})
 RRST rstx rst_n 1k
 
-XSEQ vddd 0 en clk rst_n bias_en zero release valid hzw_seq_harness
+XSEQ vddd 0 en clk rst_n bias_en zero autozero release valid hzw_seq_harness
 RSRC rfin 0 50
-XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero autozero release vdda 0 out hzw_top
 XTANK vdda tank hzw_tank
 XLOAD out 0 0 vddd vddd outb sky130_fd_sc_hd__inv_1
 
-.save v(out) i(vdda)
+.save v(out) v(xtop.aout) i(vdda)
 .tran 10n 13.52u 0 20n
 .control
 run
 meas tran isleep avg i(vdda) from=11.52u to=13.52u
 meas tran iawake avg i(vdda) from=2.5u to=3.5u
 meas tran out_asleep max v(out) from=4u to=13.52u
+meas tran aout_asleep max v(xtop.aout) from=11.52u to=13.52u
+let aout_asleep_mv = aout_asleep*1000
+echo "aout_asleep_mv = $&aout_asleep_mv"
 let isleep_na = -isleep*1e9
 let iawake_ua = -iawake*1e6
 echo "isleep_na = $&isleep_na"

@@ -11,6 +11,8 @@ VEN enx 0 pwl(0 0 50n 0 52n {vdd})
 REN enx bias_en 1k
 VZERO zx 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)
 RZERO zx zero 1k
+VAZ azx 0 pwl(0 0 50n 0 52n {vdd} 0.8u {vdd} 0.802u 0)
+RAZ azx autozero 1k
 VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
 RREL rx release 1k
 
@@ -20,11 +22,11 @@ VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
 
-XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero autozero release vdda 0 out hzw_top
 XTANK vdda tank hzw_tank
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
-.save v(vdda) v(env) v(out) v(tank) v(xtop.nb_cas) v(bias_en) v(xtop.xrf.g) v(xtop.xrf.d1) v(xtop.xrf.s1)
+.save v(vdda) v(env) v(out) v(tank) v(xtop.det) v(xtop.aout) v(xtop.nb_cas) v(bias_en) v(xtop.xrf.g) v(xtop.xrf.d1) v(xtop.xrf.s1)
 
 * At the default trtol of 7 the carrier gets 8 steps a cycle, and trapezoidal integration then
 * detunes the Q 8 tank: TANK's peak came out 0.15 V high at ff_hot. trtol = 2 gives about 17 steps
@@ -53,6 +55,22 @@ let rise_us = (t_rise - t_start)*1e6
 let fall_us = (t_fall - t_end)*1e6
 echo "rise_us = $&rise_us"
 echo "fall_us = $&fall_us"
+
+* the gain stage after the burst: from DET's return to within 4 mV of its idle level (the lowest
+* falling trip point, 18 mV, over a gain of 4.5) until AOUT is back within 18 mV of its own
+meas tran det_idle avg v(xtop.det) from=1.3u to=1.4u
+meas tran aout_idle avg v(xtop.aout) from=1.3u to=1.4u
+meas tran aout_top max v(xtop.aout) from=1.5u to=2.5u
+let det_back = det_idle - 0.004
+let aout_back = aout_idle + 0.018
+meas tran t_det_back when v(xtop.det)=det_back rise=last
+meas tran t_aout_back when v(xtop.aout)=aout_back fall=last
+let aout_return_us = (t_aout_back - t_det_back)*1e6
+let det_return_us = (t_det_back - t_end)*1e6
+let aout_limit_mv = (aout_top - aout_idle)*1000
+echo "aout_return_us = $&aout_return_us"
+echo "det_return_us = $&det_return_us"
+echo "aout_limit_mv = $&aout_limit_mv"
 
 * terminal voltages: M1 (D1 G S1), M2 (TANK NB_CAS D1), footer MF (S1 BIAS_EN VSS)
 let m1_vds = v(xtop.xrf.d1) - v(xtop.xrf.s1)

@@ -22,7 +22,7 @@ RCLK clkx clk 1k
 VRST rstx 0 pwl(0 0 0.2u 0 0.202u {vddd})
 RRST rstx rst_n 1k
 
-XSEQ vddd 0 en clk rst_n bias_en zero release valid hzw_seq_harness
+XSEQ vddd 0 en clk rst_n bias_en zero autozero release valid hzw_seq_harness
 
 * burst from 50 ohm
 VENV env 0 pwl(0 0 1.6875u 0 1.8125u 1 2.6875u 1 2.8125u 0 11.125u 0 11.25u 1 12.125u 1 12.25u 0)
@@ -30,11 +30,11 @@ VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
 
-XTOP vdda 0 rfin tank bias_en zero release vdda 0 out hzw_top
+XTOP vdda 0 rfin tank bias_en zero autozero release vdda 0 out hzw_top
 XTANK vdda tank hzw_tank
 XLOAD out 0 0 vddd vddd outb sky130_fd_sc_hd__inv_1
 
-.save v(en) v(zero) v(valid) v(out) v(xtop.ref) v(xtop.det) v(env) i(vdda)
+.save v(en) v(zero) v(autozero) v(valid) v(out) v(xtop.ref) v(xtop.det) v(xtop.aout) v(env) i(vdda)
 * KLU saves a tenth of the run
 .option klu
 .tran 1n 14.1875u 0 10n
@@ -45,7 +45,8 @@ run
 let ivdda = -i(vdda)
 let ref = v(xtop.ref)
 let det = v(xtop.det)
-linearize en zero valid out ref det env ivdda
-wrdata wake.txt en zero valid out ref det env ivdda
+let aout = v(xtop.aout)
+linearize en zero autozero valid out ref det aout env ivdda
+wrdata wake.txt en zero autozero valid out ref det aout env ivdda
 .endc
 .end

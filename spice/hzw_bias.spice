@@ -65,19 +65,27 @@ XMTKA CASS NB_CAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 p
 XMTKB CASS NB_CAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMCK NB_CAS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NB_DET: (VDDA - VGS)/RL, about 40 uA at tt, not constant-gm
-* The branch is a full copy of the detector (header, RL, four MD fingers, footer, and MD's gate
-* network RG and Cc, here from VDDA), so DET sits at one VGS whatever the supply and temperature.
-* A VDDA step lifts both gates alike through their Cc; the current that the two Cc push into
-* NB_DET is matched by CV on DET, so REF - DET moves by under 1 mV for 20 mV in 100 ns.
-XMHD DH ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRD DH NB_DET VSS sky130_fd_pr__res_high_po W=1 L=83
-XMDD1 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDD2 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDD3 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDD4 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRGR NB_DET GR VSS sky130_fd_pr__res_high_po W=0.69 L=7.4
-XCCR VDDA GR sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
-XMFD DS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* NB_DET: (VDDA - VGS)/RL, about 55 uA at tt, not constant-gm
+* The branch is a full copy of the detector (header, RL, twelve MD fingers, footer, and MD's gate
+* network RG and Cc, here from VDDA), so DET sits near one VGS whatever the supply and temperature.
+* A VDDA step lifts both gates alike through their Cc, and the current that the two Cc push into
+* NB_DET is matched by CV on DET.
+XMHD DH ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRD DH NB_DET VSS sky130_fd_pr__res_high_po W=1 L=62
+XMDD1 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD2 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD3 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD4 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD5 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD6 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD7 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD8 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD9 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD10 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD11 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDD12 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRGR NB_DET GR VSS sky130_fd_pr__res_high_po W=0.69 L=3.2
+XCCR VDDA GR sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XMFD DS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMCD NB_DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hzw_bias

@@ -51,14 +51,12 @@ XMX2E A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.5
 
 * first-stage loads: one unit of W/L = 12/2 (24 um2), each its own instance for mismatch,
 * moderate inversion near the trip (gm/ID 15)
-* VF follows M4/M3 and VR follows M5/M6, both positive in (REF - DET): about 29 and 41 mV at tt.
-* With the earlier 9:4 and 11:4, the three-unit tail lifted VF by about 20% and VR by 6%, because
-* the pair moves toward moderate inversion. M3 and M5 each lost a unit, which brings VR at code 11
-* at ff_hot to 48.3 mV and VF at ss_cold to 24.0 mV.
+* VF follows M4/M3 and VR follows M5/M6, both positive in (AOUT - REF): about 26 and 37 mV at tt
+* at the gain stage's ramp of about 1.2 mV/us. M3 went from eight units to seven and M5 from ten to
+* eight when the comparator moved behind the gain stage, where both trip points read 4 mV higher.
 * Offset, by the kit's constants: the pair gives 0.86 mV (5.46 mV um over 80 um2, both sides).
-* M3 (192 um2) and M4 (96 um2) give 0.42 and 0.60 mV, taken to the input at the gm/ID ratio of
-* 0.7, so sigma(VF) = 1.0 mV. M5 (240 um2) and M6 (96 um2) give sigma(VR) = 1.0 mV.
-* Thirty samples in the trip bench give 0.9 to 1.0 mV on VF and 0.8 mV on VR (extracted).
+* M3 (168 um2) and M4 (96 um2) give 0.45 and 0.60 mV, taken to the input at the gm/ID ratio of
+* 0.7, so sigma(VF) = 1.0 mV. M5 (192 um2) and M6 (96 um2) give sigma(VR) = 1.0 mV.
 XM3A A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3B A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3C A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -66,7 +64,6 @@ XM3D A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=
 XM3E A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3F A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM3G A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM3H A A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM4A B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM4B B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM4C B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -83,15 +80,15 @@ XM5E A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=
 XM5F A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM5G A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM5H A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM5I A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM5J A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* hysteresis code: HYS0 switches in one trim beside M5 and HYS1 two, so VR steps evenly
-* by about 1 mV a code and VF stays put
-XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* hysteresis code: HYS0 switches in one trim of 6/2 beside M5 and HYS1 two, on top of one that is
+* always on, so VR steps evenly by about 1.8 mV a code at tt and VF stays put. Both trip points grow
+* with absolute temperature, so VF >= 18 mV at ss_cold and VR <= 50 mV at ff_hot leave the code a
+* window of 9.4 to 14.3 mV at tt.
+XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMS0 H0 HYS0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1 H1 HYS1B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIH0N HYS0B HYS0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

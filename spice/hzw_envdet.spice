@@ -2,31 +2,46 @@
 .subckt hzw_envdet VDDA VSS TANK DET NB_DET BIAS_EN
 
 * input coupling and gate bias
-* Cc, 0.5 pF, is 15 times MD's gate (33 fF). RG stays at 4 kohm because its noise reaches DET
-* multiplied by gm*RL, and a low RG keeps the gate's band wide against DET's.
-XCC TANK G sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
-XRG NB_DET G VSS sky130_fd_pr__res_high_po W=0.69 L=7.4
+* Cc, 1 pF, is three times MD's gate (0.33 pF). RG is 2 kohm: its thermal noise reaches DET
+* multiplied by gm*RL, and the replica's loop needs its pole above crossover with the larger gate.
+XCC TANK G sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XRG NB_DET G VSS sky130_fd_pr__res_high_po W=0.69 L=3.2
 
 * The carrier that RG lets through would be rectified by the bias replica and cancel MD's own.
 XCB NB_DET VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* detector, copied by the bias replica (2 uA/um, gm/ID 16, L = 0.5 as in the replica)
-XMD1 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMD2 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMD3 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMD4 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* detector, copied by the bias replica: 12 fingers of 5/1 (60 um2) for flicker noise, 55 uA at tt
+* (0.9 uA/um), gm/ID 17
+XMD1 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD2 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD3 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD4 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD5 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD6 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD7 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD8 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD9 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD10 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD11 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD12 DET G S VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* footer, bypassed at RF (a few mV at 40 uA)
-XMF S BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* footer, bypassed at RF
+XMF S BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=39.4 L=39.4
 
-* load and filter
-* RL and its header copy the bias replica, so I*RL = VDDA - VGS(replica). The header is always on.
-XMH H VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=83
+* load
+* The header is always on, and the bias replica's RL is 62 squares. Here RL is 6% longer, which is
+* 1/(gm*RL): the replica's current, (VDDA - VGS)/RL, grows with VDDA, and the longer RL takes the
+* extra drop, so DET idles about 60 mV below the replica's VGS and no longer moves with VDDA.
+XMH H VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=66
 
-* CV, 1 pF from VDDA, is DET's filter: a VDDA step pushes Cc + CCR (bias) worth of current into
-* NB_DET, which MD copies, and CV pushes the same into DET. About 30 ns with RL in hold, and 90 ns
-* with the hold capacitor and the comparator's inputs while ZERO is high.
-XCV DET VDDA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* filter
+* A VDDA step pushes (Cc + CCR)*dV/dt into NB_DET through RG and the replica's RGR, which MD copies
+* onto DET a few ns late, through the replica's loop. CV from VDDA pushes the same charge into DET,
+* and RV delays it by as much, so a 20 mV step in 100 ns moves DET by under 0.1 mV. CL keeps DET's
+* high-frequency filter, which RV would otherwise open. RL (CV + CL) is about 40 ns at tt.
+XRV DET DV VSS sky130_fd_pr__res_high_po W=1 L=4
+XCV DV VDDA sky130_fd_pr__cap_mim_m3_1 W=29.6 L=29.6
+XCL DET VSS sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9
 .ends hzw_envdet

@@ -22,5 +22,5 @@ XCS S1 VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 
 * 0.69 pF with M2's drain, the core's input and 20 fF of wiring peaks at 1.94 GHz at tt,
 * 1.84 GHz at ss_cold (MIM high) and 2.05 GHz at ff_hot (MIM low), centred on the worse two
-XCT TANK VDDA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
+XCT TANK VDDA sky130_fd_pr__cap_mim_m3_1 W=15.9 L=15.9
 .ends hzw_rf

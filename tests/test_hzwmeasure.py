@@ -32,7 +32,7 @@ class Frame:
         self.zero_offset = 0.0
         self.injection = -0.6e-3
         self.injection_delay = 5e-9
-        self.det_tail = 0.0
+        self.aout_tail = 0.0
 
     def waves(self):
         t = self.time
@@ -46,21 +46,22 @@ class Frame:
         for (a, b), r, f in zip(self.bursts, self.rise, self.fall):
             out += pulse(t, a + r, b + f)
 
-        det = np.full_like(t, 0.70)
-        det -= 0.15 * env
-        # DET recovers from the gap with a 100 ns tail of det_tail volts
+        # the burst drops DET by 30 mV and lifts AOUT by 200 mV
+        det = 0.60 - 0.03 * env
+        aout = 0.72 + 0.2 * env
+        # AOUT recovers from the gap with a 100 ns tail of aout_tail volts
         for a, _ in self.windows:
             after = t >= a + 20 * 62.5e-9
-            det[after] += self.det_tail * np.exp(-(t[after] - (a + 20 * 62.5e-9)) / 100e-9)
-        # REF tracks during ZERO and takes the injection 5 ns after ZERO falls
+            aout[after] += self.aout_tail * np.exp(-(t[after] - (a + 20 * 62.5e-9)) / 100e-9)
+        # REF tracks AOUT during ZERO and takes the injection 5 ns after ZERO falls
         ref = np.zeros_like(t)
         for a, b in self.windows:
             injected = a + 19 * 62.5e-9 + self.injection_delay
-            ref[(t > a) & (t <= injected)] = 0.70 + self.zero_offset
-            ref[(t > injected) & (t <= b)] = 0.70 + self.zero_offset + self.injection
+            ref[(t > a) & (t <= injected)] = 0.72 + self.zero_offset
+            ref[(t > injected) & (t <= b)] = 0.72 + self.zero_offset + self.injection
         ivdda = np.where(en > SUPPLY / 2, 1.0e-3, 5e-9)
         return {"time": t, "en": en, "zero": zero, "valid": valid, "out": out,
-                "ref": ref, "det": det, "env": env, "ivdda": ivdda}
+                "ref": ref, "det": det, "aout": aout, "env": env, "ivdda": ivdda}
 
 
 class WakeTest(unittest.TestCase):
@@ -74,7 +75,8 @@ class WakeTest(unittest.TestCase):
         np.testing.assert_allclose(figures["zero_error_mv"], [0.0], atol=1e-3)
         np.testing.assert_allclose(figures["injection_mv"], [-0.6], atol=1e-3)
         np.testing.assert_allclose(figures["iactive_ma"], [1.0], rtol=1e-3)
-        np.testing.assert_allclose(figures["det_burst_mv"], [150.0], atol=1e-3)
+        np.testing.assert_allclose(figures["signal_mv"], [200.0], atol=1e-3)
+        np.testing.assert_allclose(figures["det_drop_mv"], [30.0], atol=1e-3)
 
     def test_slow_window_in_either_order(self):
         for rise in ([0.2e-6, 1.4e-6], [1.4e-6, 0.2e-6]):
@@ -121,14 +123,18 @@ class WakeTest(unittest.TestCase):
         np.testing.assert_allclose(figures["zero_error_mv"], [0.0], atol=1e-3)
         np.testing.assert_allclose(figures["injection_mv"], [-0.6], atol=1e-3)
 
-    def test_valid_waits_for_det_in_either_order(self):
+    def test_valid_waits_for_aout_in_either_order(self):
         # a 20 mV tail needs 100 ns * ln(20) = 300 ns to come within 1 mV, after VALID
         frame = Frame()
-        frame.det_tail = 20e-3
+        frame.aout_tail = 20e-3
+        figures = hzwmeasure.measure_wake(frame.waves(), SUPPLY)
+        np.testing.assert_allclose(figures["valid_us"], [1.25 + 0.2996], atol=3e-3)
+        # either sign of the tail
+        frame.aout_tail = -20e-3
         figures = hzwmeasure.measure_wake(frame.waves(), SUPPLY)
         np.testing.assert_allclose(figures["valid_us"], [1.25 + 0.2996], atol=3e-3)
         # a tail below 1 mV leaves VALID as the later of the two
-        frame.det_tail = 0.5e-3
+        frame.aout_tail = 0.5e-3
         figures = hzwmeasure.measure_wake(frame.waves(), SUPPLY)
         np.testing.assert_allclose(figures["valid_us"], [1.25], atol=2e-3)
 
@@ -148,7 +154,9 @@ class QuietTest(unittest.TestCase):
         self.assertEqual(figures["false_edges"], [0])
         np.testing.assert_allclose(figures["sleep_delay_ns"], [0.0], atol=0.1)
         np.testing.assert_allclose(figures["zero_error_mv"], [0.0], atol=1e-3)
-        np.testing.assert_allclose(figures["refdet_min_mv"], [-0.6], atol=1e-3)
+        # the injection lowers REF, so AOUT - REF rests at +0.6 mV
+        np.testing.assert_allclose(figures["aout_ref_min_mv"], [0.6], atol=1e-3)
+        np.testing.assert_allclose(figures["aout_ref_max_mv"], [0.6], atol=1e-3)
 
     def test_valid_late_or_stuck_after_enable(self):
         waves = self.waves()
@@ -166,7 +174,14 @@ class QuietTest(unittest.TestCase):
         waves["ref"] = waves["ref"] + 5e-3 * (waves["time"] > 10e-6)
         figures = hzwmeasure.measure_quiet(waves, SUPPLY)
         self.assertEqual(figures["false_edges"], [2])
-        np.testing.assert_allclose(figures["refdet_max_mv"], [4.4], atol=1e-3)
+        np.testing.assert_allclose(figures["aout_ref_min_mv"], [-4.4], atol=1e-3)
+        np.testing.assert_allclose(figures["aout_ref_max_mv"], [0.6], atol=1e-3)
+
+    def test_quiet_zero_error_against_aout(self):
+        waves = self.waves()
+        waves["aout"] = waves["aout"] - 3e-3
+        figures = hzwmeasure.measure_quiet(waves, SUPPLY)
+        np.testing.assert_allclose(figures["zero_error_mv"], [3.0], atol=1e-3)
 
 
 class InputTest(unittest.TestCase):

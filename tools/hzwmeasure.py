@@ -166,15 +166,18 @@ def measure_wake(waves, supply, settle_mv=1.0, limit_us=1.0, valid_limit_us=2.0)
         frame_ok = False
 
     # settling in the last window, before its burst
+    # A perfect zero leaves REF at AOUT's idle level plus the switch's injection, which lands on
+    # REF as ZERO falls; AOUT - REF then settles to minus that injection.
     enable, disable = spans[-1]
     start = starts[-1]
     zero_fall = one([t for t in falls(zero) if enable < t < start], "fall of ZERO in the last window")
     valid_rise = one([t for t in rises(valid) if enable < t < start], "rise of VALID in the last window")
     quiet_end = start - 100e-9
+    aout_idle = mean_between(time, waves["aout"], quiet_end - 200e-9, quiet_end)
     det_idle = mean_between(time, waves["det"], quiet_end - 200e-9, quiet_end)
     ref_zero = at(time, waves["ref"], zero_fall - BEFORE_ZERO_FALLS)
     injection = at(time, waves["ref"], valid_rise) - ref_zero
-    error = waves["ref"] - waves["det"] - injection
+    error = waves["aout"] - waves["ref"] + injection
     span = (time >= valid_rise) & (time <= quiet_end)
     outside = np.nonzero(np.abs(error[span]) > settle_mv * 1e-3)[0]
     if outside.size == 0:
@@ -185,10 +188,12 @@ def measure_wake(waves, supply, settle_mv=1.0, limit_us=1.0, valid_limit_us=2.0)
     else:
         settled = time[span][outside[-1] + 1]
 
-    burst_level = mean_between(time, waves["det"], start + 0.5e-6, ends[-1] - 0.1e-6)
-    figures["det_burst_mv"] = [(det_idle - burst_level) * 1e3]
+    # the signal at the comparator's input, and the detector's own drop, late in the burst
+    late = (start + 0.5e-6, ends[-1] - 0.1e-6)
+    figures["signal_mv"] = [(mean_between(time, waves["aout"], *late) - aout_idle) * 1e3]
+    figures["det_drop_mv"] = [(det_idle - mean_between(time, waves["det"], *late)) * 1e3]
     figures["valid_us"] = [(max(valid_rise, settled) - enable) * 1e6]
-    figures["zero_error_mv"] = [(ref_zero - det_idle) * 1e3]
+    figures["zero_error_mv"] = [(ref_zero - aout_idle) * 1e3]
     figures["injection_mv"] = [injection * 1e3]
     figures["iactive_ma"] = [mean_between(time, waves["ivdda"], valid_rise + 1e-6, quiet_end) * 1e3]
     figures["extra_edges"] = [extra]
@@ -211,25 +216,25 @@ def measure_quiet(waves, supply):
     if disable - valid_rise < 5e-6:
         raise MeasureError("the window is too short to find DET's idle level")
 
-    det_idle = mean_between(time, waves["det"], valid_rise + 2e-6, valid_rise + 4e-6)
+    aout_idle = mean_between(time, waves["aout"], valid_rise + 2e-6, valid_rise + 4e-6)
     span = (time >= valid_rise) & (time <= disable)
-    difference = (waves["ref"] - waves["det"])[span]
+    difference = (waves["aout"] - waves["ref"])[span]
 
     # without a fall of VALID, the time to the end of the waveform stands in
     valid_falls = [t for t in falls(valid) if t >= disable]
     sleep_delay = (valid_falls[0] if valid_falls else time[-1]) - disable
     return {
         "false_edges": [len(digital_edges(time, waves["out"], supply))],
-        "zero_error_mv": [(at(time, waves["ref"], zero_fall - BEFORE_ZERO_FALLS) - det_idle) * 1e3],
-        "refdet_min_mv": [float(difference.min()) * 1e3],
-        "refdet_max_mv": [float(difference.max()) * 1e3],
+        "zero_error_mv": [(at(time, waves["ref"], zero_fall - BEFORE_ZERO_FALLS) - aout_idle) * 1e3],
+        "aout_ref_min_mv": [float(difference.min()) * 1e3],
+        "aout_ref_max_mv": [float(difference.max()) * 1e3],
         "sleep_delay_ns": [sleep_delay * 1e9],
     }
 
 
 BENCHES = {
-    "wake": (measure_wake, ["en", "zero", "valid", "out", "ref", "det", "env", "ivdda"]),
-    "quiet": (measure_quiet, ["en", "zero", "valid", "out", "ref", "det"]),
+    "wake": (measure_wake, ["en", "zero", "valid", "out", "ref", "det", "aout", "env", "ivdda"]),
+    "quiet": (measure_quiet, ["en", "zero", "valid", "out", "ref", "aout"]),
 }
 
 

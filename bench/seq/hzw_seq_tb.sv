@@ -5,6 +5,7 @@ module hzw_seq_tb;
 
     localparam real CLK_NS = 62.5;
     localparam int  ZERO_CYCLES = 16;
+    localparam int  AUTOZERO_CYCLES = 12;
     localparam int  TIMEOUT_CYCLES = 4000;
     // Outputs are checked at falling clock edges, and inputs mostly move 10 ns after one, so no
     // input change meets a rising edge unless a case means it to.
@@ -12,27 +13,28 @@ module hzw_seq_tb;
     localparam real SETTLE_NS = 2.0;
 
     // a posedge inside each state, counted from EN's rise
-    localparam int SYNC_EDGE = 1;
-    localparam int ZERO_EDGE = 8;
-    localparam int GAP_EDGE  = ZERO_CYCLES + 3;
-    localparam int RUN_EDGE  = ZERO_CYCLES + 8;
+    localparam int SYNC_EDGE     = 1;
+    localparam int AUTOZERO_EDGE = 6;
+    localparam int ZERO_EDGE     = AUTOZERO_CYCLES + 4;
+    localparam int GAP_EDGE      = ZERO_CYCLES + 3;
+    localparam int RUN_EDGE      = ZERO_CYCLES + 8;
 
-    localparam logic [3:0] SLEEP = 4'b0000;
+    localparam logic [4:0] SLEEP = 5'b00000;
 
     logic CLK = 1'b0;
     logic RST_N = 1'b1;
     logic EN = 1'b1;
     logic BURST = 1'b0;
-    logic BIAS_EN, ZERO, RELEASE, VALID, OUT;
+    logic BIAS_EN, ZERO, AUTOZERO, RELEASE, VALID, OUT;
     int   model_errors;
 
     hzw_seq dut (
         .CLK(CLK), .RST_N(RST_N), .EN(EN),
-        .BIAS_EN(BIAS_EN), .ZERO(ZERO), .RELEASE(RELEASE), .VALID(VALID)
+        .BIAS_EN(BIAS_EN), .ZERO(ZERO), .AUTOZERO(AUTOZERO), .RELEASE(RELEASE), .VALID(VALID)
     );
 
     hzw_analog_model #(.CLK_NS(CLK_NS), .ZERO_CYCLES(ZERO_CYCLES)) analog (
-        .BIAS_EN(BIAS_EN), .ZERO(ZERO), .RELEASE(RELEASE), .BURST(BURST),
+        .BIAS_EN(BIAS_EN), .ZERO(ZERO), .AUTOZERO(AUTOZERO), .RELEASE(RELEASE), .BURST(BURST),
         .OUT(OUT), .errors(model_errors)
     );
 
@@ -52,11 +54,15 @@ module hzw_seq_tb;
         clock_edges++;
 
     // edge times of the outputs
-    realtime zero_rise = 0.0, zero_fall = 0.0, release_rise = 0.0, valid_rise = 0.0;
+    realtime bias_rise = 0.0, zero_rise = 0.0, zero_fall = 0.0, release_rise = 0.0, valid_rise = 0.0;
+    realtime autozero_rise = 0.0, autozero_fall = 0.0;
     int out_pulses = 0;
 
-    always @(posedge ZERO)    zero_rise = $realtime;
-    always @(negedge ZERO)    zero_fall = $realtime;
+    always @(posedge BIAS_EN)  bias_rise = $realtime;
+    always @(posedge ZERO)     zero_rise = $realtime;
+    always @(negedge ZERO)     zero_fall = $realtime;
+    always @(posedge AUTOZERO) autozero_rise = $realtime;
+    always @(negedge AUTOZERO) autozero_fall = $realtime;
     always @(posedge RELEASE) release_rise = $realtime;
     always @(posedge VALID)   valid_rise = $realtime;
     always @(posedge OUT)     out_pulses++;
@@ -106,15 +112,17 @@ module hzw_seq_tb;
         $finish;
     endtask
 
-    // expected outputs {BIAS_EN, ZERO, RELEASE, VALID} after a number of posedges with EN high
-    function automatic logic [3:0] expected_after(input int edges);
+    // expected outputs {BIAS_EN, ZERO, AUTOZERO, RELEASE, VALID} after a number of posedges with EN high
+    function automatic logic [4:0] expected_after(input int edges);
         if (edges <= 2)
-            return 4'b0000;
+            return 5'b00000;
+        if (edges <= AUTOZERO_CYCLES + 2)
+            return 5'b11100;
         if (edges <= ZERO_CYCLES + 2)
-            return 4'b1100;
+            return 5'b11000;
         if (edges == ZERO_CYCLES + 3)
-            return 4'b1000;
-        return 4'b1011;
+            return 5'b10000;
+        return 5'b10011;
     endfunction
 
     function automatic logic differs(input real first, input real second);
@@ -122,21 +130,21 @@ module hzw_seq_tb;
     endfunction
 
     // Bits are tested one at a time because $isunknown on a concatenation is wrong in Icarus 13.
-    function automatic int unknown_bits(input logic [3:0] value);
+    function automatic int unknown_bits(input logic [4:0] value);
         int count = 0;
-        for (int bit_index = 0; bit_index < 4; bit_index++)
+        for (int bit_index = 0; bit_index < 5; bit_index++)
             if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1)
                 count++;
         return count;
     endfunction
 
-    task automatic check(input string when, input logic [3:0] expected);
-        logic [3:0] seen;
-        seen = {BIAS_EN, ZERO, RELEASE, VALID};
+    task automatic check(input string when, input logic [4:0] expected);
+        logic [4:0] seen;
+        seen = {BIAS_EN, ZERO, AUTOZERO, RELEASE, VALID};
         if (count_unknowns)
             unknown_outputs += unknown_bits(seen);
         if (seen !== expected)
-            miss($sformatf("%s, expected %b, seen %b (BIAS_EN ZERO RELEASE VALID)", when, expected,
+            miss($sformatf("%s, expected %b, seen %b (BIAS_EN ZERO AUTOZERO RELEASE VALID)", when, expected,
                            seen));
     endtask
 
@@ -149,7 +157,7 @@ module hzw_seq_tb;
         end
     endtask
 
-    task automatic expect_steady(input string what, input int cycles, input logic [3:0] expected);
+    task automatic expect_steady(input string what, input int cycles, input logic [4:0] expected);
         for (int cycle = 1; cycle <= cycles; cycle++) begin
             @(negedge CLK);
             check($sformatf("%s, %0d cycles later", what, cycle), expected);
@@ -254,6 +262,34 @@ module hzw_seq_tb;
         end_case();
     endtask
 
+    // BIAS_EN, ZERO and AUTOZERO rise together, the reset opens after AUTOZERO_CYCLES and ZERO
+    // falls the remaining cycles later, so the reset's step is sampled into REF
+    task automatic check_phase_order();
+        if (differs(zero_rise, bias_rise) || differs(autozero_rise, bias_rise))
+            miss($sformatf("expected BIAS_EN, ZERO and AUTOZERO together, seen %.1f and %.1f ns after BIAS_EN",
+                           zero_rise - bias_rise, autozero_rise - bias_rise));
+        if (differs(autozero_fall - autozero_rise, AUTOZERO_CYCLES * CLK_NS))
+            miss($sformatf("expected AUTOZERO high for %.1f ns, seen %.1f ns",
+                           AUTOZERO_CYCLES * CLK_NS, autozero_fall - autozero_rise));
+        if (differs(zero_fall - autozero_fall, (ZERO_CYCLES - AUTOZERO_CYCLES) * CLK_NS))
+            miss($sformatf("expected ZERO to fall %.1f ns after AUTOZERO, seen %.1f ns",
+                           (ZERO_CYCLES - AUTOZERO_CYCLES) * CLK_NS, zero_fall - autozero_fall));
+    endtask
+
+    // a whole wake with EN rising at a given time after a rising clock edge
+    task automatic phase_order(input int step, input int steps);
+        real offset;
+        offset = 4.0 + step * (CLK_NS - 10.0) / (steps - 1);
+        begin_case($sformatf("phase_order_%0d", step));
+        sleep_first();
+        @(posedge CLK);
+        #(offset) EN = 1'b1;
+        #(SETTLE_NS) check("EN high before any clock edge", SLEEP);
+        follow_wake($sformatf("EN %.1f ns after a rising edge", offset), RUN_EDGE);
+        check_phase_order();
+        end_case();
+    endtask
+
     task automatic normal_sequence();
         int pulses_before;
         begin_case("normal_sequence");
@@ -261,6 +297,7 @@ module hzw_seq_tb;
         wake(RUN_EDGE);
 
         // edge times
+        check_phase_order();
         if (differs(zero_fall - zero_rise, ZERO_CYCLES * CLK_NS))
             miss($sformatf("expected ZERO high for %.1f ns, seen %.1f ns",
                            ZERO_CYCLES * CLK_NS, zero_fall - zero_rise));
@@ -311,6 +348,7 @@ module hzw_seq_tb;
         end_case();
 
         reset_in_state("reset_in_sync", SYNC_EDGE);
+        reset_in_state("reset_in_autozero", AUTOZERO_EDGE);
         reset_in_state("reset_in_zero", ZERO_EDGE);
         reset_in_state("reset_in_gap", GAP_EDGE);
         reset_in_state("reset_in_run", RUN_EDGE);
@@ -335,11 +373,16 @@ module hzw_seq_tb;
 
         normal_sequence();
 
+        for (int step = 0; step < 8; step++)
+            phase_order(step, 8);
+
         enable_fall_in_state("en_fall_sync", SYNC_EDGE);
+        enable_fall_in_state("en_fall_autozero", AUTOZERO_EDGE);
         enable_fall_in_state("en_fall_zero", ZERO_EDGE);
         enable_fall_in_state("en_fall_gap", GAP_EDGE);
         enable_fall_in_state("en_fall_run", RUN_EDGE);
 
+        enable_fall_clock_stopped("en_fall_clock_stopped_autozero", AUTOZERO_EDGE);
         enable_fall_clock_stopped("en_fall_clock_stopped_zero", ZERO_EDGE);
         enable_fall_clock_stopped("en_fall_clock_stopped_run", RUN_EDGE);
 
