@@ -2,18 +2,23 @@
 .subckt hzw_comp VDDA VSS INP INN OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1
 
 * tail and footer
-* Three units from the one diode in hzw_bias: 26 uA at tt (18 at ss_cold, 38 at ff_hot), gm/ID 10.
-* After a strong burst B sits at VDDA, and once DET is back only a quarter of the tail is left to
-* pull B's 2 pF down. With one unit that slew took 0.58 us of the 0.94 us fall after -10 dBm at
-* ss_cold; with three it takes 0.22 of 0.50 us, and DET's own recovery (0.19 us) is the largest part.
+* Five units from the one diode in hzw_bias: 43 uA at tt (30 at ss_cold, 63 at ff_hot), gm/ID 10.
+* After a strong burst B sits at VDDA, and once AOUT is back only part of the tail is left to pull
+* B's 2 pF down. Behind the gain stage DET must come back to within VF over the gain, which takes
+* longer than VF alone did, so the tail grew from three units to five to win the time back: the
+* comparator's part of the fall after AOUT returns went from 330 to 210 ns at ss_cold.
 * MT sits at VDSAT at tt and slightly in triode at ff_hot and at cm = 0.6, which moves the trip
 * points by under 0.5 mV (commonmode bench). The footer has a finger for each unit.
 XMTA TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTB TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTC TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTE TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFA FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFB FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFC FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFD FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFE FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, 80 um2 a side in eight fingers: lvt for headroom at ss_cold, gm/ID 22
 * (0.2 uA/um), so the trip points are set by the load ratios below
@@ -51,9 +56,10 @@ XMX2E A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.5
 
 * first-stage loads: one unit of W/L = 12/2 (24 um2), each its own instance for mismatch,
 * moderate inversion near the trip (gm/ID 15)
-* VF follows M4/M3 and VR follows M5/M6, both positive in (AOUT - REF): about 26 and 37 mV at tt
+* VF follows M4/M3 and VR follows M5/M6, both positive in (AOUT - REF): about 28 and 39 mV at tt
 * at the gain stage's ramp of about 1.2 mV/us. M3 went from eight units to seven and M5 from ten to
-* eight when the comparator moved behind the gain stage, where both trip points read 4 mV higher.
+* eight when the comparator moved behind the gain stage and its tail grew, which had lifted both
+* trip points by 4 to 6 mV.
 * Offset, by the kit's constants: the pair gives 0.86 mV (5.46 mV um over 80 um2, both sides).
 * M3 (168 um2) and M4 (96 um2) give 0.45 and 0.60 mV, taken to the input at the gm/ID ratio of
 * 0.7, so sigma(VF) = 1.0 mV. M5 (192 um2) and M6 (96 um2) give sigma(VR) = 1.0 mV.
@@ -81,14 +87,14 @@ XM5F A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=
 XM5G A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM5H A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* hysteresis code: HYS0 switches in one trim of 6/2 beside M5 and HYS1 two, on top of one that is
-* always on, so VR steps evenly by about 1.8 mV a code at tt and VF stays put. Both trip points grow
-* with absolute temperature, so VF >= 18 mV at ss_cold and VR <= 50 mV at ff_hot leave the code a
-* window of 9.4 to 14.3 mV at tt.
-XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* hysteresis code: one trim of 7/2 beside M5 is always on, and HYS0 switches in one trim of 4/2 and
+* HYS1 two, so VR steps evenly by about 1.5 mV a code and VF stays put. Both trip points grow with
+* absolute temperature, so VF >= 18 mV at ss_cold and VR <= 50 mV at ff_hot leave the code a window
+* of 9.3 to 14.3 mV at tt.
+XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=7 L=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS0 H0 HYS0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1 H1 HYS1B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIH0N HYS0B HYS0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -181,7 +181,7 @@ class Bisect(unittest.TestCase):
 
 class Windows(unittest.TestCase):
     def test_window_timing(self):
-        enable, zero, release, burst = fer.window_sources(2, 1.8, 0.0085)
+        enable, zero, autozero, release, burst = fer.window_sources(2, 1.8, 0.0085)
         points = [float(x) for x in burst[4:-1].split()]
         times, values = points[0::2], points[1::2]
         # second burst's 50% points at one period plus 90 and 92 us
@@ -204,20 +204,24 @@ class Parameters(unittest.TestCase):
         gate = np.array([0.00427, 0.00851, 0.0170])
         tank = hm.compressed(gate, 8.5, 0.6)
         drop = hm.square_law(tank, 31.7, 2.4)
-        detector = {"det_idle_v": 0.69, "det_start_v": 0.6902, "injection_mv": -0.5}
+        detector = {"det_idle_v": 0.69, "det_start_v": 0.6902, "aout_idle_v": 0.71, "injection_mv": -0.5}
         for i, level in enumerate(model_bench.LEVELS):
             detector[f"emf_v_{i + 1}"] = hm.emf_peak(level)
             detector[f"gate_v_{i + 1}"] = gate[i]
             detector[f"tank_v_{i + 1}"] = tank[i]
             detector[f"drop_v_{i + 1}"] = drop[i]
-        small = {"det_r_kohm": 24.0, "det_c_pf": 1.5, "hold_c_pf": 2.5, "switch_tau_ns": 5.0, "leak_pa": 3.5}
+        small = {"det_r_kohm": 24.0, "det_c_pf": 1.5, "aout_r_kohm": 18.0, "aout_c_pf": 1.2,
+                 "hold_c_pf": 2.5, "switch_tau_ns": 5.0, "leak_pa": 3.5}
+        stage = {"stage_gain": 5.2, "stage_limit_mv": 210.0}
         comparator = {"vf_mv": 28.0, "vr_mv": 42.0}
-        return model_bench, detector, small, comparator
+        return model_bench, detector, small, stage, comparator
 
     def test_known_answer(self):
-        model_bench, detector, small, comparator = self.figures()
-        params = model_bench.parameters(1.8, detector, small, comparator)
+        model_bench, detector, small, stage, comparator = self.figures()
+        params = model_bench.parameters(1.8, detector, small, stage, comparator)
         self.assertAlmostEqual(params["rf_gain"], 8.5, places=4)
+        self.assertEqual((params["stage_gain"], params["stage_limit"]), (5.2, 0.21))
+        self.assertEqual((params["aout_idle"], params["aout_r"], params["aout_c"]), (0.71, 18e3, 1.2e-12))
         self.assertAlmostEqual(params["det_k"], 31.7, places=3)
         self.assertLess(params["fit_error"], 1e-6)
         self.assertAlmostEqual(params["switch_g"], 2.5e-12/5e-9, places=9)
@@ -228,14 +232,14 @@ class Parameters(unittest.TestCase):
                                                                 / [hm.emf_peak(x) for x in (-36, -30, -24)]))
 
     def test_unsettled_start_fails(self):
-        model_bench, detector, small, comparator = self.figures()
+        model_bench, detector, small, stage, comparator = self.figures()
         for start in (0.6885, 0.6915):
             detector["det_start_v"] = start
             with self.assertRaises(hm.ModelError):
-                model_bench.parameters(1.8, detector, small, comparator)
+                model_bench.parameters(1.8, detector, small, stage, comparator)
 
     def test_wrong_level_fails(self):
-        model_bench, detector, small, comparator = self.figures()
+        model_bench, detector, small, stage, comparator = self.figures()
         detector["emf_v_2"] = hm.emf_peak(-36)
         with self.assertRaises(hm.ModelError):
-            model_bench.parameters(1.8, detector, small, comparator)
+            model_bench.parameters(1.8, detector, small, stage, comparator)

@@ -19,20 +19,22 @@ from model_bench import SPICEINIT, model_card  # noqa: E402
 WINDOW = 182e-6
 SLEEP = 2e-6
 PERIOD = WINDOW + SLEEP
-ZERO_START, ZERO_END, RELEASE = 0.05e-6, 1.05e-6, 1.1125e-6
+ZERO_START, AUTOZERO_END, ZERO_END, RELEASE = 0.05e-6, 0.8e-6, 1.05e-6, 1.1125e-6
 BURST_START, BURST_END = 90e-6, 92e-6
 EDGE = 125e-9
 SAMPLE_RATE = 25e6
 
 
 def window_sources(count, vdd, amplitude):
-    """PWL points of EN, ZERO, RELEASE and the burst's envelope for count windows."""
-    enable, zero, release, burst = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)]
+    """PWL points of EN, ZERO, AUTOZERO, RELEASE and the burst's envelope for count windows."""
+    enable, zero, autozero, release, burst = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)]
     for i in range(count):
         base = i*PERIOD
         enable += [(base + 10e-9, 0), (base + 12e-9, vdd), (base + WINDOW, vdd), (base + WINDOW + 2e-9, 0)]
         zero += [(base + ZERO_START, 0), (base + ZERO_START + 2e-9, vdd),
                  (base + ZERO_END, vdd), (base + ZERO_END + 2e-9, 0)]
+        autozero += [(base + ZERO_START, 0), (base + ZERO_START + 2e-9, vdd),
+                     (base + AUTOZERO_END, vdd), (base + AUTOZERO_END + 2e-9, 0)]
         release += [(base + RELEASE, 0), (base + RELEASE + 2e-9, vdd),
                     (base + WINDOW, vdd), (base + WINDOW + 2e-9, 0)]
         burst += [(base + BURST_START - EDGE/2, 0), (base + BURST_START + EDGE/2, amplitude),
@@ -40,7 +42,7 @@ def window_sources(count, vdd, amplitude):
 
     def pwl(points):
         return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
-    return pwl(enable), pwl(zero), pwl(release), pwl(burst)
+    return pwl(enable), pwl(zero), pwl(autozero), pwl(release), pwl(burst)
 
 
 def noise_sources(params, spectrum, count, rng):
@@ -70,14 +72,14 @@ def run_chunk(task):
     np.savetxt(work/"noise.txt", noise_sources(params, spectrum, count, rng), fmt="%.6e")
     vdd = params["vdd"]
     amplitude = params["gate_per_emf"]*hm.emf_peak(dbm)
-    enable, zero, release, burst = window_sources(count, vdd, amplitude)
+    enable, zero, autozero, release, burst = window_sources(count, vdd, amplitude)
     deck = (f"frame error rate, {dbm} dBm\n"
             "anoise %v([noisei envq vn]) noisefile\n"
             ".model noisefile filesource (file=\"noise.txt\" amploffset=[0 0 0] amplscale=[1 1 1] "
             "timeoffset=0 timescale=1 timerelative=false amplstep=false)\n"
             f"VBURST envi noisei {burst}\n"
-            f"VEN en 0 {enable}\nVZERO zero 0 {zero}\nVREL rel 0 {release}\n"
-            "N1 envi envq vn en zero rel out det ref hzwenv\n"
+            f"VEN en 0 {enable}\nVZERO zero 0 {zero}\nVAZ az 0 {autozero}\nVREL rel 0 {release}\n"
+            "N1 envi envq vn en zero az rel out det aout ref hzwenv\n"
             + model_card(params) +
             ".control\npre_osdi hzw_env.osdi\n"
             f"tran 10n {count*PERIOD:.9g} 0 20n\n"

@@ -27,6 +27,8 @@ BURST_LEVEL = -30.0
 LEVELS = (-36.0, -30.0, -24.0)
 # DET may move this much from the deck's first instant to its idle reading
 START_DRIFT = 1e-3
+# the corner where the model's delay is held against the transistors'
+AGREEMENT_CORNER = "tt"
 
 
 def run_deck(work, name, text, figures, optional=()):
@@ -46,19 +48,24 @@ def transistor_runs(work):
     """The four block decks at this corner."""
     level_names = [f"{kind}_v_{i}" for i in (1, 2, 3) for kind in ("emf", "gate", "tank", "drop")]
     detector = run_deck(work, "detector", (DECKS/"detector.spice").read_text(),
-                        ["det_idle_v", "det_start_v", "injection_mv"] + level_names)
+                        ["det_idle_v", "det_start_v", "aout_idle_v", "injection_mv"] + level_names)
     small = run_deck(work, "smallsignal", (DECKS/"smallsignal.spice").read_text(),
-                     ["leak_pa", "det_r_kohm", "det_c_pf", "hold_c_pf", "switch_tau_ns",
-                      "det_noise_mv", "rf_noise_nv"])
+                     ["leak_pa", "det_r_kohm", "det_c_pf", "aout_r_kohm", "aout_c_pf", "hold_c_pf",
+                      "switch_tau_ns", "det_noise_mv", "rf_noise_nv"])
+    stage = run_deck(work, "stage", (DECKS/"stage.spice").read_text(), ["stage_gain", "stage_limit_mv"])
     comparator = run_deck(work, "comparator", (DECKS/"comparator.spice").read_text(),
                           ["vr_mv", "vf_mv", "step_mv", "cmp_rise_ns", "cmp_fall_ns"])
-    # transistors that miss the burst leave their delays out, and the agreement row unmeasured
-    burst = run_deck(work, "burst", (DECKS/"burst.spice").read_text(), ["transistor_drop_mv"],
-                     ["transistor_delay_us", "transistor_fall_us"])
-    return detector, small, comparator, burst
+    return detector, small, stage, comparator
 
 
-def parameters(vdd, detector, small, comparator):
+def transistor_burst(work):
+    """The transistors' delay after the model bench's burst; transistors that miss the burst leave
+    their delays out, and the agreement row unmeasured."""
+    return run_deck(work, "burst", (DECKS/"burst.spice").read_text(), ["transistor_drop_mv"],
+                    ["transistor_delay_us", "transistor_fall_us"])
+
+
+def parameters(vdd, detector, small, stage, comparator):
     emf = np.array([detector[f"emf_v_{i}"] for i in (1, 2, 3)])
     gate = np.array([detector[f"gate_v_{i}"] for i in (1, 2, 3)])
     tank = np.array([detector[f"tank_v_{i}"] for i in (1, 2, 3)])
@@ -90,6 +97,11 @@ def parameters(vdd, detector, small, comparator):
         "det_idle": detector["det_idle_v"],
         "det_r": small["det_r_kohm"]*1e3,
         "det_c": small["det_c_pf"]*1e-12,
+        "stage_gain": stage["stage_gain"],
+        "stage_limit": stage["stage_limit_mv"]*1e-3,
+        "aout_idle": detector["aout_idle_v"],
+        "aout_r": small["aout_r_kohm"]*1e3,
+        "aout_c": small["aout_c_pf"]*1e-12,
         "hold_c": hold_c,
         "switch_g": hold_c/(small["switch_tau_ns"]*1e-9),
         # a falling ZERO of vdd moves REF by the injection, through inj_c into hold_c
@@ -102,6 +114,7 @@ def parameters(vdd, detector, small, comparator):
 
 
 MODEL_PARAMETERS = ("rf_gain", "tank_sat", "det_k", "det_sat", "det_idle", "det_r", "det_c",
+                    "stage_gain", "stage_limit", "aout_idle", "aout_r", "aout_c",
                     "hold_c", "switch_g", "inj_c", "leak_i", "trip_fall", "trip_rise",
                     "tau_rise", "tau_fall", "vdd")
 
@@ -112,16 +125,18 @@ def model_card(params):
 
 
 def model_deck(title, params, sources, stop, step, zero=True):
-    """A model deck with the bench's wake: EN at 50 ns, ZERO until 1.05 us, RELEASE at 1.1125 us."""
+    """A model deck with the bench's wake: EN at 50 ns, AUTOZERO until 0.8 us, ZERO until 1.05 us,
+    RELEASE at 1.1125 us."""
     vdd = params["vdd"]
-    zero_source = (f"VZERO zero 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)\n" if zero
-                   else "VZERO zero 0 0\n")
+    zero_source = (f"VZERO zero 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)\n"
+                   f"VAZ az 0 pwl(0 0 50n 0 52n {vdd} 0.8u {vdd} 0.802u 0)\n" if zero
+                   else "VZERO zero 0 0\nVAZ az 0 0\n")
     return (f"{title}\n"
             f"VEN en 0 pwl(0 0 50n 0 52n {vdd})\n"
             + zero_source +
             f"VREL rel 0 pwl(0 0 1.1125u 0 1.1145u {vdd})\n"
             f"{sources}"
-            "N1 envi envq vn en zero rel out det ref hzwenv\n"
+            "N1 envi envq vn en zero az rel out det aout ref hzwenv\n"
             + model_card(params) +
             ".control\n"
             "pre_osdi hzw_env.osdi\n"
@@ -150,20 +165,20 @@ def model_burst(work, params, dbm):
 
 def comparator_fit(work, params, comparator):
     """tau_rise and tau_fall that give the comparator's step delays, on the same input."""
-    time, refdet = hm.read_columns(work/"comparator_step.txt", 2)
+    time, aoutref = hm.read_columns(work/"comparator_step.txt", 2)
     keep = (time >= 124e-6) & (time <= 134e-6)
     time = time[keep] - 124e-6 + 2e-6
-    refdet = refdet[keep]
-    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(time, refdet))
+    aoutref = aoutref[keep]
+    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(time, aoutref))
     vdd = params["vdd"]
     sources = ("VENVI envi 0 0\nVENVQ envq 0 0\nVN vn 0 0\n"
-               f"VDET det 0 {params['det_idle']}\nBREF ref 0 V = v(det) + v(step)\n"
-               f"VSTEP step 0 pwl(0 {refdet[0]:.6g} {points})\n")
+               f"VREF ref 0 {params['aout_idle']}\nBAOUT aout 0 V = v(ref) + v(step)\n"
+               f"VSTEP step 0 pwl(0 {aoutref[0]:.6g} {points})\n")
     # the input's crossings of the trip points, with no hysteresis of their own
     level = params["trip_rise"]
-    rise_in = hzwmeasure.rises(hzwmeasure.edges(time, refdet, level, level))[0]
+    rise_in = hzwmeasure.rises(hzwmeasure.edges(time, aoutref, level, level))[0]
     level = params["trip_fall"]
-    fall_in = next(t for t in hzwmeasure.falls(hzwmeasure.edges(time, refdet, level, level)) if t > rise_in)
+    fall_in = next(t for t in hzwmeasure.falls(hzwmeasure.edges(time, aoutref, level, level)) if t > rise_in)
     target_rise = comparator["cmp_rise_ns"]*1e-9
     target_fall = comparator["cmp_fall_ns"]*1e-9
 
@@ -204,8 +219,8 @@ def main():
     if build.returncode != 0:
         raise hm.ModelError("openvaf: " + build.stdout + build.stderr)
 
-    detector, small, comparator, burst = transistor_runs(work)
-    params = parameters(vdd, detector, small, comparator)
+    detector, small, stage, comparator = transistor_runs(work)
+    params = parameters(vdd, detector, small, stage, comparator)
     params["tau_rise"], params["tau_fall"] = comparator_fit(work, params, comparator)
 
     check = model_burst(work, params, BURST_LEVEL)
@@ -223,6 +238,11 @@ def main():
         "det_idle_v": params["det_idle"],
         "det_r_kohm": params["det_r"]/1e3,
         "det_c_pf": params["det_c"]*1e12,
+        "stage_gain": params["stage_gain"],
+        "stage_limit_mv": params["stage_limit"]*1e3,
+        "aout_idle_v": params["aout_idle"],
+        "aout_r_kohm": params["aout_r"]/1e3,
+        "aout_c_pf": params["aout_c"]*1e12,
         "hold_c_pf": params["hold_c"]*1e12,
         "switch_tau_ns": small["switch_tau_ns"],
         "inj_c_ff": params["inj_c"]*1e15,
@@ -234,11 +254,17 @@ def main():
         "det_noise_mv": small["det_noise_mv"],
         "rf_noise_nv": small["rf_noise_nv"],
         "model_drop_mv": check["drop"]*1e3,
-        "transistor_drop_mv": burst["transistor_drop_mv"],
         "sensitivity_dbm": sensitivity,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # The transistors' burst costs more than the rest of the bench, and only the typical corner
+    # is held against the model, so it runs there alone.
+    if os.environ.get("SIGNOFF_CORNER") != AGREEMENT_CORNER:
+        return
+    burst = transistor_burst(work)
+    print(f"transistor_drop_mv = {burst['transistor_drop_mv']:.6g}")
 
     # delays, where both views give one clean pulse
     if not check["ok"] or burst["transistor_delay_us"] is None or burst["transistor_fall_us"] is None:

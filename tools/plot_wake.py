@@ -20,9 +20,9 @@ def main(argv=None):
     parser.add_argument("--title", default="hazewake wake bench, tt, -30 dBm (extracted core)")
     args = parser.parse_args(argv)
 
-    waves = read_waves(args.waves, ["en", "zero", "valid", "out", "ref", "det", "env"])
+    waves = read_waves(args.waves, ["en", "zero", "autozero", "valid", "out", "ref", "det", "aout", "env"])
     time = waves["time"] * 1e6
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(8, 6), dpi=100)
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(8, 7.5), dpi=100)
 
     axes[0].plot(time, waves["env"], color="tab:gray", label="burst envelope")
     axes[0].plot(time, waves["en"] / waves["en"].max(), color="tab:blue", label="EN")
@@ -30,19 +30,25 @@ def main(argv=None):
     axes[0].legend(loc="upper right", fontsize=8)
 
     axes[1].plot(time, waves["zero"], label="ZERO")
+    axes[1].plot(time, waves["autozero"], label="AUTOZERO")
     axes[1].plot(time, waves["valid"], label="VALID")
     axes[1].plot(time, waves["out"], label="OUT", linewidth=2)
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right", fontsize=8)
 
     awake = waves["zero"] > 0.5 * waves["zero"].max()
-    low = min(waves["det"].min(), waves["ref"][awake].min()) - 0.02
     axes[2].plot(time, waves["det"], label="DET")
-    axes[2].plot(time, waves["ref"], label="REF")
-    axes[2].set_ylim(low, waves["det"][awake].max() + 0.05)
+    axes[2].set_ylim(waves["det"][awake].min() - 0.02, waves["det"][awake].max() + 0.05)
     axes[2].set_ylabel("V")
-    axes[2].set_xlabel("time (us)")
     axes[2].legend(loc="upper right", fontsize=8)
+
+    low = min(waves["aout"][awake].min(), waves["ref"][awake].min()) - 0.02
+    axes[3].plot(time, waves["aout"], label="AOUT")
+    axes[3].plot(time, waves["ref"], label="REF")
+    axes[3].set_ylim(low, waves["aout"][awake].max() + 0.05)
+    axes[3].set_ylabel("V")
+    axes[3].set_xlabel("time (us)")
+    axes[3].legend(loc="upper right", fontsize=8)
 
     axes[0].set_title(args.title)
     figure.tight_layout()

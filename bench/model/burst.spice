@@ -16,6 +16,8 @@ VEN enx 0 pwl(0 0 50n 0 52n {vdd})
 REN enx en 1k
 VZERO zx 0 pwl(0 0 50n 0 52n {vdd} 1.05u {vdd} 1.052u 0)
 RZERO zx zero 1k
+VAZ azx 0 pwl(0 0 50n 0 52n {vdd} 0.8u {vdd} 0.802u 0)
+RAZ azx az 1k
 VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
 RREL rx rel 1k
 
@@ -27,7 +29,7 @@ RSRC rfx rfin 50
 XBIAS vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 XRF vdda 0 rfin tank nb_rf nb_cas en hzw_rf
 XTANK vdda tank hzw_tank
-XCORE vdda 0 tank nb_det nb_cmp en zero rel vdda 0 out det ref hzw_core
+XCORE vdda 0 tank nb_det nb_cmp en zero az rel vdda 0 out det aout ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 CW_TANK tank 0 20f
@@ -38,6 +40,7 @@ CW_NB_DET nb_det 0 20f
 CW_NB_CMP nb_cmp 0 15f
 CW_EN en 0 30f
 CW_ZERO zero 0 10f
+CW_AZ az 0 10f
 CW_REL rel 0 10f
 CW_OUT out 0 10f
 

@@ -3,9 +3,10 @@ model detector: RF stage and detector over three input levels, and the switch's 
 * each is read over its last 90 ns. ZERO falls at 0.1 us, and REF - DET before and after it gives
 * the injection. The step is held to 50 ps, because 10 ns steps can sample the 1.9 GHz carrier at
 * its zeros and miss a burst that starts from nothing.
-* BIAS_EN and ZERO are high from the start, so the run starts from the settled operating point and
-* needs no wake, which at 50 ps steps took 45% of the run. DET is read before ZERO falls as well,
-* and the model bench stops if it has moved: a start from a wrong operating point shows there.
+* BIAS_EN and ZERO are high from the start and AUTOZERO low, so the run starts from the settled
+* operating point, where the gain stage's gate sits at its reset level, and needs no wake, which at
+* 50 ps steps took 45% of the run. DET is read before ZERO falls as well, and the model bench stops
+* if it has moved: a start from a wrong operating point shows there.
 .include header.spice
 .include cells.spice
 .include bench/include/hzw_tank.spice
@@ -30,7 +31,7 @@ RSRC rfx rfin 50
 XBIAS vdda 0 en nb_rf nb_cas nb_det nb_cmp hzw_bias
 XRF vdda 0 rfin tank nb_rf nb_cas en hzw_rf
 XTANK vdda tank hzw_tank
-XCORE vdda 0 tank nb_det nb_cmp en zero rel vdda 0 out det ref hzw_core
+XCORE vdda 0 tank nb_det nb_cmp en zero 0 rel vdda 0 out det aout ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 * wire loads as in hzw_top
@@ -45,20 +46,22 @@ CW_ZERO zero 0 10f
 CW_REL rel 0 10f
 CW_OUT out 0 10f
 
-.save v(xrf.g) v(tank) v(det) v(ref) v(env)
+.save v(xrf.g) v(tank) v(det) v(aout) v(ref) v(env)
 .option klu
 .tran 1n 1.8u 0 50p
 .control
 run
-let refdet = v(ref) - v(det)
-meas tran refdet_before avg refdet from=0u to=0.09u
-meas tran refdet_after avg refdet from=0.19u to=0.28u
+let refaout = v(ref) - v(aout)
+meas tran refaout_before avg refaout from=0u to=0.09u
+meas tran refaout_after avg refaout from=0.19u to=0.28u
 meas tran det_start avg v(det) from=0u to=0.09u
 meas tran det_idle avg v(det) from=0.19u to=0.28u
-let inj_mv = 1000*(refdet_after - refdet_before)
+meas tran aout_idle avg v(aout) from=0.19u to=0.28u
+let inj_mv = 1000*(refaout_after - refaout_before)
 echo "det_idle_v = $&det_idle"
 echo "det_start_v = $&det_start"
 echo "injection_mv = $&inj_mv"
+echo "aout_idle_v = $&aout_idle"
 
 * amplitudes at M1's gate and TANK, DET's mean, at the end of each level
 foreach level 1 2 3
