@@ -1,6 +1,7 @@
 """hzw_core, the detector core of hazewake, drawn by hand for sky130A."""
 
 import argparse
+import textwrap
 from pathlib import Path
 
 import gdstk
@@ -125,11 +126,14 @@ def mos(draw, x, y, kind, width, length, sd_nets, gate_nets, flip=False):
 
     Gate contacts lie on the far side from y and the met1 of each source and drain ends near y:
     a plain strip sits on y with its gates above, a flipped one hangs from y with its gates below.
-    A diffusion whose net is None joins only its two neighbours and gets no pin.
+    A diffusion whose net is None joins only its two neighbours and gets no pin. length is one
+    for every gate, or a list with one for each gate, for a stack of devices of different lengths.
     Returns the pins, the diffusion's box and the box of its gates."""
     count = len(gate_nets)
-    assert len(sd_nets) == count + 1
-    span = count * length + (count + 1) * SD
+    lengths = list(length) if isinstance(length, (list, tuple)) else [length] * count
+    assert len(sd_nets) == count + 1 and len(lengths) == count
+    starts = [x + SD + sum(lengths[:i]) + i * SD for i in range(count)]
+    span = sum(lengths) + (count + 1) * SD
     sign = -1 if flip else 1
 
     def at(v):
@@ -138,21 +142,21 @@ def mos(draw, x, y, kind, width, length, sd_nets, gate_nets, flip=False):
     diffusion = draw.box("diff", x, at(0), x + span, at(width))
     pins = Pins()
     for i, net in enumerate(sd_nets):
-        centre = x + SD / 2 + i * (length + SD)
+        centre = x + SD / 2 + sum(lengths[:i]) + i * SD
         low, high = contact_column(draw, centre, diffusion[1], diffusion[3])
         if net:
             pins.add(net, centre, high if flip else low, flip)
 
     head = width + 0.30
     for i, net in enumerate(gate_nets):
-        centre = x + SD + length / 2 + i * (length + SD)
-        draw.box("poly", centre - length / 2, at(-0.13), centre + length / 2, at(width + 0.55))
+        centre = starts[i] + lengths[i] / 2
+        draw.box("poly", starts[i], at(-0.13), starts[i] + lengths[i], at(width + 0.55))
         draw.box("licon", centre - 0.085, at(head), centre + 0.085, at(head + 0.17))
         draw.box("li", centre - 0.085, at(head - 0.09), centre + 0.085, at(head + 0.26))
         draw.box("mcon", centre - 0.085, at(head), centre + 0.085, at(head + 0.17))
         draw.box("met1", centre - 0.145, at(head - 0.06), centre + 0.145, at(head + 0.23))
         pins.add(net, centre, at(head + 0.23), not flip)
-    first, last = x + SD + length / 2, x + SD + length / 2 + (count - 1) * (length + SD)
+    first, last = starts[0] + lengths[0] / 2, starts[-1] + lengths[-1] / 2
     draw.box("npc", first - 0.185, at(head - 0.1), last + 0.185, at(head + 0.27))
     gates = (x + SD, diffusion[1], x + span - SD, diffusion[3])
     return pins, diffusion, gates
@@ -173,7 +177,7 @@ def tap(draw, x, y, height, net, flip=False):
     return pins, box
 
 
-IMPLANTS = {"n": "nsdm", "nlvt": "nsdm", "p": "psdm", "ptap": "psdm", "ntap": "nsdm"}
+IMPLANTS = {"n": "nsdm", "nlvt": "nsdm", "p": "psdm", "plvt": "psdm", "ptap": "psdm", "ntap": "nsdm"}
 
 
 def row(draw, x, y, items, flip=False, gap=GAP, strip=False):
@@ -230,13 +234,13 @@ def row(draw, x, y, items, flip=False, gap=GAP, strip=False):
     # threshold implant over each run of lvt gates
     run = []
     for kind, _, gates in placed + [("end", None, None)]:
-        if kind == "nlvt":
+        if kind in ("nlvt", "plvt"):
             run.append(gates)
         elif run:
             draw.box("lvtn", run[0][0] - LVT, min(g[1] for g in run) - LVT, run[-1][2] + LVT, max(g[3] for g in run) + LVT)
             run = []
 
-    if any(kind == "p" for kind, _, _ in placed):
+    if any(kind in ("p", "plvt") for kind, _, _ in placed):
         draw.box("nwell", start - WELL, y - sign * (reach + WELL), end + WELL, y + sign * (height + WELL))
     return pins, x - gap
 
@@ -278,10 +282,16 @@ def channel(draw, y, nets, pins, reach=None):
                 continue
             draw.box("via1", x - 0.075, track - 0.075, x + 0.075, track + 0.075)
             kept = x
+
+    # stubs of one net too close for met1 spacing are filled between where both run
     for a in range(len(stubs)):
         for b in range(a):
             (net, x, y0, y1), (other, u, v0, v1) = stubs[a], stubs[b]
-            if net != other and abs(x - u) < STUB + 0.14 and y0 < v1 + 0.14 and v0 < y1 + 0.14:
+            if abs(x - u) >= STUB + 0.14:
+                continue
+            if net == other and x != u:
+                draw.box("met1", min(x, u), max(y0, v0), max(x, u), min(y1, v1))
+            elif net != other and y0 < v1 + 0.14 and v0 < y1 + 0.14:
                 raise ValueError(f"stubs of {net} and {other} meet at x = {x:.3f}, y = {y0:.3f}")
     for net, places in xs.items():
         if places:
@@ -433,78 +443,237 @@ def plate_riser(draw, x, plate, track):
 
 
 def envdet(draw, x, y):
-    """hzw_envdet: the detector and its footer in one strip, the header, RG and RL, and the four
-    capacitors in a row above. Returns {port: (x, y)} of a point on each port's track."""
+    """hzw_envdet: the detector and its footer in one strip, the header, RL and RV along the bottom,
+    RG and CL right of the rows, and the other four capacitors above them. Returns {port: (x, y)}
+    of a point on each port's track."""
     sizes = {                                   # W, L (resistors and MIM: W, L as in the netlist)
-        "MD": (5.0, 0.5),                       # each of XMD1 to XMD4, one finger each
-        "MF": (20.0, 0.5), "MH": (20.0, 0.5),   # in fingers of MD's width
-        "RG": (0.69, 7.4), "RL": (1.0, 83.0),
-        "CC": (15.6, 15.6), "CB": (22.0, 22.0), "CS": (16.0, 16.0), "CV": (22.0, 22.0),
+        "MD": (5.0, 1.0),                       # each of XMD1 to XMD12, one finger each
+        "MF": (60.0, 0.5), "MH": (60.0, 0.5),   # in fingers of MD's width
+        "RG": (0.69, 3.2), "RL": (1.0, 66.0), "RV": (1.0, 4.0),
+        "CC": (22.0, 22.0), "CB": (22.0, 22.0), "CS": (39.4, 39.4), "CV": (29.6, 29.6), "CL": (9.9, 9.9),
     }
+    count = 12
     finger, length = sizes["MD"]
-    fingers = round(sizes["MF"][0] / finger)
-    assert fingers == 4 and sizes["MF"][1] == length and sizes["MH"] == (fingers * finger, length)
+    short = sizes["MF"][1]
+    assert count % 2 == 0 and sizes["MF"] == (count * finger, short) and sizes["MH"] == sizes["MF"]
 
-    # footer and detector share one strip: VSS |BIAS_EN| S |G| DET |G| S |BIAS_EN| VSS, twice
-    strip_sd = ["VSS", "S", "DET", "S"] * (fingers // 2) + ["VSS"]
-    strip_gates = ["BIAS_EN", "G", "G", "BIAS_EN"] * (fingers // 2)
-    n_items = [("ptap", "VSS"), ("n", finger, length, strip_sd, strip_gates), ("ptap", "VSS")]
-    p_items = [("ntap", "VDDA"), ("p", finger, length, ["VDDA", "H"] * (fingers // 2) + ["VDDA"], ["VSS"] * fingers),
+    # footer and detector share one strip: VSS |BIAS_EN| S |G| DET |G| S |BIAS_EN| VSS, six times
+    half = count // 2
+    strip_sd = ["VSS", "S", "DET", "S"] * half + ["VSS"]
+    strip_gates = ["BIAS_EN", "G", "G", "BIAS_EN"] * half
+    strip_lengths = [short, length, length, short] * half
+    n_items = [("ptap", "VSS"), ("n", finger, strip_lengths, strip_sd, strip_gates), ("ptap", "VSS")]
+    p_items = [("ntap", "VDDA"), ("p", finger, short, ["VDDA", "H"] * half + ["VDDA"], ["VSS"] * count),
                ("ntap", "VDDA")]
-    below = ["H", "VSS", "S", "DET", "TANK"]
+
+    # TANK stays off DET's neighbours in the channel below the strip
+    below = ["TANK", "VSS", "H", "S", "DET", "DV"]
     middle = ["BIAS_EN", "G", "NB_DET", "VSS"]
     above = ["VDDA", "H"]
     ports = {net: snap(x + 0.4 + 0.7 * n) for n, net in enumerate(["VSS", "DET", "TANK", "BIAS_EN", "NB_DET", "VDDA"])}
-    risers = {"H": x + 10.5, "VSS": x + 11.2}
 
     # RL along the bottom, in one straight body: a folded one gets a contact head for each fold,
-    # about 380 ohm apiece, and DET sits at VDDA less I*RL
+    # about 380 ohm apiece, and DET sits at VDDA less I*RL. RV follows in line past RL's DET end.
     rl_width, rl_length = sizes["RL"]
-    heads = poly_resistor(draw, x + 3.0, y, rl_width, rl_length)
-    rl_pins = Pins()
-    rl_pins.add("H", heads[0], y + rl_width - 0.02, True)
-    rl_pins.add("DET", heads[1], y + rl_width - 0.02, True)
+    rv_width, rv_length = sizes["RV"]
+    rl_heads = poly_resistor(draw, x + 3.0, y, rl_width, rl_length)
+    rv_heads = poly_resistor(draw, rl_heads[1] + 5.0, y, rv_width, rv_length)
+    resistor_pins = Pins()
+    for net, head, width in (("H", rl_heads[0], rl_width), ("DET", rl_heads[1], rl_width),
+                             ("DET", rv_heads[0], rv_width), ("DV", rv_heads[1], rv_width)):
+        resistor_pins.add(net, head, y + width - 0.02, True)
 
-    # rows and channels
-    left = x + 1.0
+    # rows and channels, starting right of RL's H end
+    left = rl_heads[0] + 1.0
     below_base = y + rl_width + 0.9
     n_base = below_base + len(below) * PITCH + 0.3
-    n_pins, _ = row(draw, left, n_base, n_items)
+    n_pins, n_end = row(draw, left, n_base, n_items)
     rg_width, rg_length = sizes["RG"]
-    rg_heads = poly_resistor(draw, x + 14.0, n_base + 2.0, rg_width, rg_length)
+    rg_heads = poly_resistor(draw, n_end + 4.5, n_base + 2.0, rg_width, rg_length)
     n_pins.add("G", rg_heads[0], n_base + 2.0 + rg_width - 0.02, True)
     n_pins.add("NB_DET", rg_heads[1], n_base + 2.0 + rg_width - 0.02, True)
     middle_base = n_base + finger + 0.83
     p_base = middle_base + len(middle) * PITCH + 0.3 + finger + 0.53
-    p_pins, _ = row(draw, left, p_base, p_items, flip=True)
+    p_pins, p_end = row(draw, left, p_base, p_items, flip=True)
     above_base = p_base + 0.35
+    risers = {"H": snap(p_end + 1.5), "VSS": snap(p_end + 2.2)}
 
-    # capacitors: CC on its own plate (G), CB and CS on one VSS plate, CV on its own (VDDA)
+    # CC (G) and above it CB, then CS and CV. CB stands 1.5 um right of CC, so that its drop
+    # passes beside CC's top plate, and its plate is joined to CS's (VSS).
     cap_y = above_base + len(above) * PITCH + 1.5
-    caps = {}
-    cap_x = x + 1.0
-    for name in ("CC", "CB", "CS", "CV"):
-        caps[name] = mim(draw, cap_x, cap_y, *sizes[name])
-        cap_x = caps[name][2] + (1.0 if name == "CB" else 3.0)
-    draw.box("met3", caps["CB"][0] - 0.2, cap_y - 0.2, caps["CS"][2] + 0.2, cap_y + sizes["CS"][1] + 0.2)
-    draw.box("met3", caps["CB"][0] - 0.2, cap_y - 0.2, caps["CS"][0], cap_y + sizes["CB"][1] + 0.2)
-    tongues = {"G": caps["CC"][2] - 2.0, "VSS": caps["CB"][0] + 4.0, "VDDA": caps["CV"][0] + 4.0}
-    drops = {"NB_DET": (caps["CB"][0] + 1.0, caps["CB"]), "S": (caps["CS"][0] + 1.0, caps["CS"]),
-             "DET": (caps["CV"][0] + 1.0, caps["CV"]), "TANK": (x + 12.5, caps["CC"])}
+    caps = {"CC": mim(draw, x + 1.0, cap_y, *sizes["CC"])}
+    caps["CS"] = mim(draw, caps["CC"][2] + 3.0, cap_y, *sizes["CS"])
+    caps["CV"] = mim(draw, caps["CS"][2] + 3.0, cap_y, *sizes["CV"])
+    caps["CB"] = mim(draw, caps["CC"][0] + 1.5, caps["CC"][3] + 2.0, *sizes["CB"])
+    draw.box("met3", caps["CB"][2], caps["CB"][1] - 0.2, caps["CS"][0], caps["CB"][3] + 0.2)
 
-    reach = gather(ports, risers, tongues, {net: place for net, (place, _) in drops.items()})
-    low = channel(draw, below_base, below, joined(rl_pins, n_pins), reach)
+    # CL right of RG, over the DET track; its capm clears the DET drop's landing by 1.34 um
+    caps["CL"] = mim(draw, rl_heads[1] - 14.0, n_base + 0.7, *sizes["CL"])
+    assert caps["CL"][3] + 0.2 + 1.34 < cap_y
+
+    tongues = {"G": caps["CC"][2] - 2.0, "VSS": caps["CS"][0] + 4.0, "VDDA": caps["CV"][0] + 2.0}
+    drops = {"TANK": (caps["CC"][0] + 5.0, caps["CC"]), "NB_DET": (caps["CC"][2] + 0.9, caps["CB"]),
+             "S": (caps["CS"][0] + 1.0, caps["CS"]), "DV": (rv_heads[1] + 1.5, caps["CV"]),
+             "DET": (caps["CL"][0] + 1.0, caps["CL"])}
+    ground = caps["CL"][2] - 2.0
+
+    reach = gather(ports, risers, tongues, {"VSS": ground}, {net: place for net, (place, _) in drops.items()})
+    low = channel(draw, below_base, below, joined(resistor_pins, n_pins), reach)
     mid = channel(draw, middle_base, middle, joined(n_pins, p_pins), reach)
     high = channel(draw, above_base, above, joined(p_pins, Pins()), reach)
     riser(draw, risers["H"], [low["H"], high["H"]])
     riser(draw, risers["VSS"], [low["VSS"], mid["VSS"]])
     plate_riser(draw, tongues["G"], caps["CC"], mid["G"])
-    plate_riser(draw, tongues["VSS"], caps["CB"], mid["VSS"])
+    plate_riser(draw, tongues["VSS"], caps["CS"], mid["VSS"])
     plate_riser(draw, tongues["VDDA"], caps["CV"], high["VDDA"])
+    plate_riser(draw, ground, caps["CL"], low["VSS"])
     tracks = {**high, **mid, **low}
     for net, (place, cap) in drops.items():
         drop(draw, place, cap[1] + 1.0, tracks[net])
     return {net: (port_x, tracks[net]) for net, port_x in ports.items()}
+
+
+def gain(draw, x, y):
+    """hzw_gain: the input and load fingers in one strip with the bias stack and the n half of the
+    logic, the PMOS mirror and the p half above, the reset switch in its own well over the input
+    strip, and the three capacitors on the right. Returns {port: (x, y)} of a point on each port's
+    track."""
+    sizes = {                                       # W, L of one instance (MIM: W, L)
+        "MIN": (1.0, 0.5), "ML": (1.0, 0.5),        # XMINA to XMINN, XMLA and XMLB
+        "MB": (4.0, 2.0), "MBF": (4.0, 0.5),
+        "MPD": (4.0, 1.0), "MP": (4.0, 1.0),        # MP: XMPA, XMPB, XMPC and XMPE
+        "IAN": (0.42, 0.5), "IAP": (0.84, 0.5), "IBN": (0.42, 0.5), "IBP": (0.84, 0.5),
+        "IEN": (0.42, 0.5), "IEP": (0.42, 0.5), "MPU": (0.42, 0.5), "MPL": (0.42, 0.5),
+        "MRS": (2.0, 0.35), "MRD": (1.0, 0.35),     # MRS in two fingers of MRD's width
+        "CIN": (15.6, 15.6), "CFF": (2.95, 2.95), "CL": (15.6, 15.6),
+    }
+    counts = {"MIN": 14, "ML": 2, "MP": 4}
+
+    # input strip: a load finger at each end inside the VSS dummies, so that both sets share one
+    # centroid and G has the fewest AOUT gates beside it
+    assert sizes["ML"] == sizes["MIN"]
+    input_order = ["ML"] * (counts["ML"] // 2) + ["MIN"] * counts["MIN"] + ["ML"] * (counts["ML"] // 2)
+    assert input_order == input_order[::-1]
+    for name in ("MIN", "ML"):
+        assert input_order.count(name) == counts[name], f"{name} needs {counts[name]} fingers"
+    input_sd, input_gates = fingers(input_order, {"MIN": "AOUT", "ML": "AOUT"}, {"MIN": "G", "ML": "AOUT"}, "VSS")
+
+    # mirror: the diode between two pairs of outputs, each pair with a dummy at its outer end
+    assert sizes["MPD"] == sizes["MP"] and counts["MP"] == 4
+    mirror_width, mirror_length = sizes["MP"]
+    mirror = [("p", mirror_width, mirror_length, ["VDDA", "VDDA", "AOUT", "VDDA"], ["VDDA", "PB", "PB"]),
+              ("p", mirror_width, mirror_length, ["VDDA", "PB"], ["PB"]),
+              ("p", mirror_width, mirror_length, ["VDDA", "AOUT", "VDDA", "VDDA"], ["PB", "PB", "VDDA"])]
+
+    # bias stack: MB on its footer, with no contact to FB between them
+    assert sizes["MB"][0] == sizes["MBF"][0]
+    stack = ("n", sizes["MB"][0], [sizes["MB"][1], sizes["MBF"][1]], ["PB", None, "VSS"], ["NB_CMP", "BIAS_EN"])
+
+    # inverters and sleep devices in pairs that share a source
+    assert sizes["IAN"] == sizes["IBN"] and sizes["IAP"] == sizes["IBP"]
+    assert sizes["IEN"] == sizes["MPL"] and sizes["IEP"] == sizes["MPU"]
+    n_items = [("ptap", "VSS"),
+               ("n", *sizes["IAN"], ["AZB", "VSS", "AZT"], ["AUTOZERO", "AZB"]),
+               ("n", *sizes["IEN"], ["ENB", "VSS", "AOUT"], ["BIAS_EN", "ENB"]),
+               stack,
+               ("ptap", "VSS"),
+               ("n", *sizes["MIN"], input_sd, input_gates),
+               ("ptap", "VSS")]
+    p_items = [("ntap", "VDDA"),
+               ("p", *sizes["IAP"], ["AZB", "VDDA", "AZT"], ["AUTOZERO", "AZB"]),
+               ("p", *sizes["IEP"], ["ENB", "VDDA", "PB"], ["BIAS_EN", "BIAS_EN"]),
+               *mirror,
+               ("ntap", "VDDA")]
+
+    # reset switch: the dummy, then the switch's two fingers around their AOUT source
+    finger, switch_length = sizes["MRD"]
+    assert sizes["MRS"] == (2 * finger, switch_length)
+    switch_items = [("plvt", finger, switch_length, ["G", "G", "AOUT", "G"], ["AZT", "AZB", "AZB"]), ("ntap", "AOUT")]
+
+    # Channels, bottom up. G runs lowest in b, right over its gates. The clocked tracks stay left of
+    # the input strip in a and b, and reach the switch only in c, above the switch row. In b the
+    # p row's sources and drains come down between the n row's gates, so their tracks lie higher.
+    a = ["DET", "VSS", "AOUT", "PB", "VDDA", "ENB", "AZT", "AZB"]
+    b = ["G", "VSS", "BIAS_EN", "NB_CMP", "AOUT", "ENB", "AUTOZERO", "AZB", "AZT", "VDDA", "PB"]
+    c = ["PB", "VDDA", "BIAS_EN", "AUTOZERO", "AZT", "AZB"]
+    ports = {net: snap(x + 0.4 + 0.7 * n) for n, net in enumerate(["AUTOZERO", "BIAS_EN", "NB_CMP", "VDDA"])}
+    joins = {"VDDA": "a b c", "PB": "a b c", "BIAS_EN": "b c", "ENB": "a b", "AUTOZERO": "b c",
+             "AZT": "a b c", "AZB": "a b c"}
+    risers = {net: snap(x + 3.5 + 0.7 * n) for n, net in enumerate(joins)}
+    left = max(risers.values()) + 0.9
+
+    def height(items):
+        return max(item[1] for item in items if item[0] not in ("ptap", "ntap"))
+
+    n_base = y + len(a) * PITCH + 0.3
+    b_base = n_base + height(n_items) + 0.83
+    p_base = b_base + len(b) * PITCH + 0.3
+    p_pins, p_end = row(draw, left, p_base, p_items)
+    c_base = p_base + height(p_items) + 0.83
+
+    # The switch's well is tied to AOUT, 1.6 um from the VDDA well (nwell spacing 1.27 um). The
+    # switch and the input strip share a centre, so that the switch's G contacts come down between
+    # input gates and clear the load fingers' AOUT gates.
+    switch_x = p_end + 2 * WELL + 1.6
+    scratch = Drawing(gdstk.Cell("scratch"))
+    trials = [row(scratch, left, n_base, n_items)[0].up, row(scratch, switch_x, p_base, switch_items)[0].down]
+    centres = [sum(x for net, x, _ in pins if net == "G") / sum(net == "G" for net, _, _ in pins) for pins in trials]
+    if centres[1] > centres[0]:
+        n_items.insert(n_items.index(("n", *sizes["MIN"], input_sd, input_gates)) - 1, snap(centres[1] - centres[0]))
+    else:
+        switch_x = snap(switch_x + centres[0] - centres[1])
+    n_pins, n_end = row(draw, left, n_base, n_items)
+    switch_pins, switch_end = row(draw, switch_x, p_base, switch_items)
+    p_pins.extend(switch_pins)
+
+    # AOUT and VSS join a to b right of the rows, where their ports are
+    field = max(n_end, switch_end) + 1.0
+    ports.update({"AOUT": snap(field), "VSS": snap(field + 0.7)})
+
+    # CIN and CFF on one G plate right of the field, CL above them. Other met3 keeps 1.34 um from
+    # capm, and another bottom plate 1.2 um from this one, so the plate stands off the VSS riser
+    # and CL's tongue, and G reaches its track by a tab. KLayout takes each capm grown by 0.14 um
+    # as a bottom plate even where two share one, so CFF stands 1.6 um off CIN.
+    cap_x = ports["VSS"] + 0.2 + 1.5
+    cap_y = y + len(a) * PITCH + 1.0
+    cin = mim(draw, cap_x, cap_y, *sizes["CIN"])
+    cff = mim(draw, cin[2] + 1.6, cap_y, *sizes["CFF"])
+    draw.box("met3", cin[2], cff[1] - 0.2, cff[0], cff[3] + 0.2)
+    cl = mim(draw, cap_x + 8.0, cin[3] + 2.0, *sizes["CL"])
+
+    # top plates: DET and VDDA drop to a, and AOUT comes down past CFF, beyond CL's VSS tongue
+    drops = {"DET": (cin[0] + 1.0, cin), "VDDA": ((cff[0] + cff[2]) / 2, cff), "AOUT": (cl[2] - 0.7, cl)}
+    ground = snap(cff[2] + 0.2 + 1.4 + 0.3)
+    assert ground + 0.3 + 0.3 < drops["AOUT"][0] - 0.245 and ground - 0.3 > cl[0]
+    ports["DET"] = snap(drops["DET"][0])
+
+    # each channel's tracks reach only their own ports and risers, so that AOUT and VSS stay out
+    # from under the G plate
+    homes = {"AUTOZERO": "b", "BIAS_EN": "b", "NB_CMP": "b", "VDDA": "a", "AOUT": "a", "VSS": "a", "DET": "a"}
+    reach = {name: gather({net: ports[net] for net in homes if homes[net] == name},
+                          {net: risers[net] for net in joins if name in joins[net].split()})
+             for name in ("a", "b", "c")}
+    reach["a"] = gather(reach["a"], {net: place for net, (place, _) in drops.items()}, {"VSS": ground})
+    reach["b"] = gather(reach["b"], {"AOUT": ports["AOUT"], "VSS": ports["VSS"], "G": cap_x - 0.75})
+    tracks = {
+        "a": channel(draw, y, a, joined(Pins(), n_pins), reach["a"]),
+        "b": channel(draw, b_base, b, joined(n_pins, p_pins), reach["b"]),
+        "c": channel(draw, c_base, c, joined(p_pins, Pins()), reach["c"]),
+    }
+    for net, places in joins.items():
+        riser(draw, risers[net], [tracks[name][net] for name in places.split()])
+    riser(draw, ports["AOUT"], [tracks["a"]["AOUT"], tracks["b"]["AOUT"]])
+    riser(draw, ports["VSS"], [tracks["a"]["VSS"], tracks["b"]["VSS"]])
+
+    # G: a tab off the plate's left edge onto its track
+    g_track = tracks["b"]["G"]
+    assert cin[1] - 0.2 < g_track - 0.3 < g_track + 0.3 < cin[3]
+    draw.box("met3", cap_x - 1.0, g_track - 0.3, cin[0], g_track + 0.3)
+    draw.box("via2", cap_x - 0.85, g_track - 0.1, cap_x - 0.65, g_track + 0.1)
+    plate_riser(draw, ground, cl, tracks["a"]["VSS"])
+    for net, (place, cap) in drops.items():
+        drop(draw, place, cap[1] + 1.0, tracks["a"][net])
+    return {net: (port_x, tracks[homes[net]][net]) for net, port_x in ports.items()}
 
 
 def fingers(order, drains, gates, source, dummies=True):
@@ -542,14 +711,14 @@ def comparator(draw, x, y):
         "M1": (8.0, 1.25), "M2": (8.0, 1.25),       # XM1A to XM1H, XM2A to XM2H
         "MX1": (8.0, 1.25), "MX2": (8.0, 1.25),     # XMX1A to XMX1E, XMX2A to XMX2E
         "load": (12.0, 2.0),                        # every instance of M3 to M8
-        "trim": (1.5, 2.0),                         # XMHB, XMH0, XMH1A and XMH1B
+        "trim": (6.0, 2.0),                         # XMHB, XMH0, XMH1A and XMH1B
         "MS0": (1.0, 0.5), "MS1": (1.0, 0.5), "MR": (1.0, 0.5),
         "M9": (2.0, 1.0), "M10": (2.0, 1.0),
         "MCL": (0.42, 0.5),
         "inverter n": (0.42, 0.5), "inverter p": (0.42, 0.5),   # IH0, IH1, IEN, IR
         "NA": (0.42, 0.5), "NP": (0.84, 0.5), "IO1": (0.42, 0.84, 0.5), "IO2": (0.84, 1.68, 0.5),
     }
-    counts = {"MT": 3, "MTF": 3, "M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 8, "M4": 4, "M5": 10, "M6": 4,
+    counts = {"MT": 3, "MTF": 3, "M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 7, "M4": 4, "M5": 8, "M6": 4,
               "M7": 1, "M8": 1}
 
     # tail and footer, a strip each
@@ -569,17 +738,22 @@ def comparator(draw, x, y):
 
     # Loads: one unit cell a finger. M7 and M8 stand alone at the two ends, drain outermost, and
     # take the place of dummies for the matched units between them. The row is mirrored about the
-    # M5 pair at its centre, so M3, M4, M5 and M6 all have their centroid there.
-    load_order = ["M7", "M5", "M3", "M5", "M3", "M4", "M6", "M5", "M3", "M5", "M3", "M6", "M4", "M5",
-                  "M5", "M4", "M6", "M3", "M5", "M3", "M5", "M6", "M4", "M3", "M5", "M3", "M5", "M8"]
-    matched = load_order[1:-1]
-    assert matched == matched[::-1]
+    # M3 at its centre, so M3, M4, M5 and M6 all have their centroid there. With an odd number of
+    # matched units the drains can't all pair up in one strip, so the row breaks right of the
+    # centre, and the first unit past the break stands alone with its drain on the break.
+    half = ["M5", "M3", "M4", "M6", "M3", "M5", "M6", "M4", "M5", "M3", "M5"]
+    load_order = ["M7"] + half + ["M3"] + half[::-1] + ["M8"]
     for name in ("M3", "M4", "M5", "M6", "M7", "M8"):
         assert load_order.count(name) == counts[name], f"{name} needs {counts[name]} unit cells"
-    load_sd, load_gates = fingers(load_order, {"M3": "A", "M5": "A", "M6": "B", "M4": "B", "M7": "D", "M8": "C"},
-                                  {"M3": "A", "M5": "B", "M6": "B", "M4": "A", "M7": "A", "M8": "B"}, "VDDA",
-                                  dummies=False)
+    load_drains = {"M3": "A", "M5": "A", "M6": "B", "M4": "B", "M7": "D", "M8": "C"}
+    load_gate_nets = {"M3": "A", "M5": "B", "M6": "B", "M4": "A", "M7": "A", "M8": "B"}
+    centre = len(load_order) // 2
+    left_sd, left_gates = fingers(load_order[:centre + 1], load_drains, load_gate_nets, "VDDA", dummies=False)
+    right_sd, right_gates = fingers(load_order[centre + 1:][::-1], load_drains, load_gate_nets, "VDDA",
+                                    dummies=False)
     unit_width, unit_length = sizes["load"]
+    loads = [("p", unit_width, unit_length, left_sd, left_gates),
+             ("p", unit_width, unit_length, right_sd[::-1], right_gates[::-1])]
 
     assert sizes["MS1"] == sizes["MS0"] == sizes["MR"]
     assert sizes["M10"] == sizes["M9"]
@@ -594,7 +768,7 @@ def comparator(draw, x, y):
                 ("ptap", "VSS")]
     # trims in the order MH0, MH1A, MH1B, MHB
     p1_items = [("ntap", "VDDA"),
-                ("p", unit_width, unit_length, load_sd, load_gates),
+                *loads,
                 ("p", *sizes["trim"], ["H0", "A", "H1", "A", "VDDA"], ["B"] * 4),
                 ("p", *sizes["MS0"], ["H0", "VDDA", "H1"], ["HYS0B", "HYS1B"]),
                 ("p", *sizes["MR"], ["A", "VDDA"], ["RELEASE"]),
@@ -612,7 +786,7 @@ def comparator(draw, x, y):
 
     # channels, bottom up
     a1 = ["VSS", "FT", "TAIL", "A", "B", "D", "C"]
-    # a ground track between the inputs, against DET to REF coupling
+    # a ground track between the inputs, against AOUT to REF coupling
     b1 = ["INP", "VSS", "INN", "NB_CMP", "BIAS_EN", "TAIL", "D", "ENB", "HYS0B", "HYS1B", "RELEASE", "A", "B", "VDDA"]
     c1 = ["A", "B", "H0", "H1", "D", "C", "VDDA", "HYS0B", "HYS1B", "ENB", "RELB", "OB", "OBB", "OUT"]
     b2 = ["HYS0", "HYS1", "BIAS_EN", "RELEASE", "C", "RELB", "OB", "OBB"]
@@ -694,8 +868,9 @@ def picture(cell, path, names=()):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     ports = sorted(cell.labels, key=lambda label: label.origin[1])
-    axes.set_xlabel(f"um; ports at the left end of the bus from y = {ports[0].origin[1]:.1f} um up: "
-                    + " ".join(label.text for label in ports), fontsize=7)
+    caption = (f"um; ports at the left end of the bus from y = {ports[0].origin[1]:.1f} um up: "
+               + " ".join(label.text for label in ports))
+    axes.set_xlabel("\n".join(textwrap.wrap(caption, 100)), fontsize=7)
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
     axes.set_title(f"{cell.name}, {x1 - x0:.1f} by {y1 - y0:.1f} um", fontsize=9)
     figure.tight_layout()
@@ -705,31 +880,42 @@ def picture(cell, path, names=()):
 
 # the core
 
-CORE_PORTS = ["VDDA", "VSS", "TANK", "NB_DET", "NB_CMP", "BIAS_EN", "ZERO", "RELEASE", "HYS0", "HYS1", "OUT", "DET", "REF"]
-BUS = ["REF", "VSS", "DET", "VDDA", "NB_DET", "NB_CMP", "BIAS_EN", "HYS0", "HYS1", "TANK", "ZERO", "RELEASE", "OUT"]
+CORE_PORTS = ["VDDA", "VSS", "TANK", "NB_DET", "NB_CMP", "BIAS_EN", "ZERO", "AUTOZERO", "RELEASE", "HYS0", "HYS1",
+              "OUT", "DET", "AOUT", "REF"]
+
+# REF and AOUT, the comparator's inputs, have VSS between them, and AOUT and DET have VDDA. The
+# clocked lines run at the far end from all three.
+BUS = ["REF", "VSS", "AOUT", "VDDA", "DET", "NB_DET", "NB_CMP", "BIAS_EN", "HYS0", "HYS1", "TANK", "RELEASE",
+       "OUT", "ZERO", "AUTOZERO"]
 
 
 def core(library):
-    """hzw_core: envdet and refhold side by side, turned over so that their ports face up, a bus
-    of every port above them, and the comparator above the bus. Ports are labelled at the bus's
-    left end."""
+    """hzw_core: refhold and envdet side by side, turned over so that their ports face up, a bus
+    of every port above them, and the comparator and the gain stage above the bus. Ports are
+    labelled at the bus's left end."""
+    assert sorted(BUS) == sorted(CORE_PORTS)
     blocks = {}
-    for name, draw_block, names in (("hzw_envdet", envdet, {}), ("hzw_refhold", refhold, {}),
-                                    ("hzw_comp", comparator, {"INP": "REF", "INN": "DET"})):
+    for name, draw_block, names in (("hzw_envdet", envdet, {}), ("hzw_refhold", refhold, {"DET": "AOUT"}),
+                                    ("hzw_comp", comparator, {"INP": "AOUT", "INN": "REF"}), ("hzw_gain", gain, {})):
         cell = library.new_cell(name)
         ports = draw_block(Drawing(cell), 0, 0)
         for net, (x, y) in ports.items():
             Drawing(cell).label(net, "met2", x, y)
         blocks[name] = (cell, {names.get(net, net): place for net, place in ports.items()})
 
+    def width(name):
+        return blocks[name][0].bounding_box()[1][0]
+
     top = library.new_cell("hzw_core")
     draw = Drawing(top)
     lower = max(blocks[name][0].bounding_box()[1][1] for name in ("hzw_envdet", "hzw_refhold"))
-    places = {"hzw_envdet": (0.0, lower, True),
-              "hzw_refhold": (blocks["hzw_envdet"][0].bounding_box()[1][0] + 2.0, lower, True)}
+    places = {"hzw_refhold": (0.0, lower, True), "hzw_envdet": (snap(width("hzw_refhold") + 2.0), lower, True)}
     bus_base = snap(lower + 1.5)
-    # the comparator's port risers come down beside envdet's, which rise from below
-    places["hzw_comp"] = (5.0, snap(bus_base + len(BUS) * PITCH + 1.2), False)
+
+    # the comparator's port risers come down beside refhold's, which rise from below
+    upper = snap(bus_base + len(BUS) * PITCH + 1.2)
+    places["hzw_comp"] = (5.0, upper, False)
+    places["hzw_gain"] = (snap(5.0 + width("hzw_comp") + 2.0), upper, False)
 
     risers, names = {}, []
     for name, (x, y, turned) in places.items():
@@ -741,6 +927,13 @@ def core(library):
             risers.setdefault(net, []).append((snap(x + px), snap(y - py if turned else y + py)))
     tracks = channel(draw, bus_base, BUS, Pins(), gather({net: [0.2] for net in BUS},
                                                           {net: [x for x, _ in found] for net, found in risers.items()}))
+
+    # risers from below and from above share the bus's height, so no two may meet there
+    spans = [(net, x, min(y, tracks[net]), max(y, tracks[net])) for net, found in risers.items() for x, y in found]
+    for n, (net, x, low, high) in enumerate(spans):
+        for other, u, bottom, ceiling in spans[:n]:
+            if net != other and abs(x - u) < RISER + 0.3 - 1e-6 and low < ceiling + 0.5 and bottom < high + 0.5:
+                raise ValueError(f"the risers of {net} and {other} meet at x = {x:.2f}")
     for net, found in risers.items():
         for x, y in found:
             riser(draw, x, [y, tracks[net]])

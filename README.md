@@ -72,7 +72,7 @@ sigma are VF >= 20.3 mV at ss_cold and VR <= 44.9 mV at tt. The hysteresis code 
 by about 0.9 mV a step and leaves VF within 0.2 mV. DET idles at 0.68 to 0.72 V over
 the corners and at 0.66 to 0.67 V at 1.62 V and 70 C. The drawn core alone
 (`signoff run signoff/hzw_core.toml`) ends in SIGNOFF PASS: no DRC error in KLayout's deck or
-Magic's full rules, LVS matched, 16,167 um2.
+Magic's full rules, LVS matched, 23,284 um2.
 
 The lowest burst level that gives one clean pulse per burst is -33 dBm at tt and ss_cold and
 -30 dBm at ff_hot (`records/sensitivity.md`; ss_cold reached only -30 dBm with the one-unit tail).

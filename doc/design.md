@@ -158,16 +158,45 @@ above the idle input.
 
 ## Layout
 
-`layout/hzw_core.py` draws hzw_core in 141.7 by 114.1 um. The comparator sits above a port bus,
-and the detector and the reference hold below it. The input pair is one row in common centroid
-(A B B A twice) with dummies, and the neutralisation fingers at its two ends. The 28 load units
-form one row, M7 and M8 at its ends and the 26 matched units between them mirrored about a central
-pair of M5 units, so M3, M4, M5 and M6 share one centroid.
-The hold switch (two fingers of 4 um) and its dummy share one strip beside the hold capacitor. A VSS track separates the INP and INN
-wires, and DET and REF couple by 3.1 fF (extraction). The picture is `doc/hzw_core_layout.png`.
+`layout/hzw_core.py` draws hzw_core in 166.4 by 139.9 um (23,284 um2). The comparator and the gain
+stage sit above a port bus, and the reference hold and the detector below it, turned over so that
+their ports face the bus. Each block is a sub-cell of its own, and every core port is labelled on
+its bus track at the bus's left end.
+
+In the detector the twelve MD fingers and the twelve footer fingers share one strip, interleaved
+so that S stays short, and RL and RV run in one straight line along the block's edge. In the gain
+stage the 14 input fingers and the two load fingers form one strip with a load finger at each end
+inside the dummies, and the four mirror outputs sit two on each side of the PMOS diode. The reset
+switch and its dummy have their own n-well, tied to AOUT and 1.6 um from the VDDA well, over the
+middle of the input strip. G is the lowest track of its channel and reaches CIN's plate through a
+short tab. The clocked tracks (AUTOZERO, AZB, AZT) come near it only at the switch's own gates.
+
+The comparator's input pair is one row in common centroid (A B B A twice) with dummies, and the
+neutralisation fingers at its two ends. The 25 load units form one row, M7 and M8 at its ends and
+the 23 matched units between them mirrored about a central M3, so M3, M4, M5 and M6 share one
+centroid. With an odd number of matched units the drains can't all pair up in one strip, so the
+row breaks once, beside the central unit. The hold switch (two fingers of 4 um) and its dummy share
+one strip beside the hold capacitor.
+
+On the bus VSS runs between AOUT and REF, and VDDA between AOUT and DET. Inside the comparator a
+VSS track separates the INP and INN wires. The extraction gives these couplings:
+
+| Nets | Coupling (fF) |
+|---|---|
+| AOUT and REF | 2.9 |
+| DET and AOUT | 2.1 |
+| DET and REF | 0.06 |
+| G and DET, besides CIN | 21.2 |
+| G and VSS | 12.9 |
+| G and AOUT | 2.8 |
+| G and VDDA, besides CFF | 1.3 |
+| G and AZB, G and AZT | 0.06 each |
+
+Most of G's 12.9 fF to VSS is CIN's bottom plate over the substrate. The picture is
+`doc/hzw_core_layout.png`.
 
 `signoff/hzw_core.toml` judges the core alone: DRC (KLayout's deck and Magic's full rules), LVS,
-extraction, and the held reference's droop over 200 us (0.31, 0.28 and 0.73 mV at tt, ss_cold and
+extraction, and the held reference's droop over 200 us (0.30, 0.27 and 0.70 mV at tt, ss_cold and
 ff_hot, extracted). A planted layout fault, the hold capacitor's top plate left without its via,
 must fail LVS.
 
