@@ -545,7 +545,8 @@ def gain(draw, x, y):
         "IAN": (0.42, 0.5), "IAP": (0.84, 0.5), "IBN": (0.42, 0.5), "IBP": (0.84, 0.5),
         "IEN": (0.42, 0.5), "IEP": (0.42, 0.5), "MPU": (0.42, 0.5), "MPL": (0.42, 0.5),
         "MRS": (2.0, 0.35), "MRD": (1.0, 0.35),     # MRS in two fingers of MRD's width
-        "CIN": (15.6, 15.6), "CFF": (2.95, 2.95), "CL": (15.6, 15.6),
+        "CIN": (15.6, 15.6), "CFF": (2.95, 2.95), "CL": (15.6, 15.6), "CX": (9.9, 9.9),
+        "RF": (0.69, 8.0),
     }
     counts = {"MIN": 14, "ML": 2, "MP": 4}
 
@@ -641,11 +642,25 @@ def gain(draw, x, y):
     draw.box("met3", cin[2], cff[1] - 0.2, cff[0], cff[3] + 0.2)
     cl = mim(draw, cap_x + 8.0, cin[3] + 2.0, *sizes["CL"])
 
-    # top plates: DET and VDDA drop to a, and AOUT comes down past CFF, beyond CL's VSS tongue
-    drops = {"DET": (cin[0] + 1.0, cin), "VDDA": ((cff[0] + cff[2]) / 2, cff), "AOUT": (cl[2] - 0.7, cl)}
+    # CX left of CL on CL's VSS plate, its top plate (X) strapped down onto CIN's, and RF left of
+    # CX, from a DET riser to X. RF's head keeps 2 um off CX's plate, as other met3 must.
+    cx = mim(draw, cl[0] - 3.0 - sizes["CX"][0], cl[1] + 1.0, *sizes["CX"])
+    draw.box("met3", cx[2], cl[1] + 2.0, cl[0], cl[1] + 8.0)
+    assert cx[0] + 0.3 < cin[0] + 2.0 < cx[2] - 0.6
+    draw.vwire("met4", cin[0] + 2.0, cin[3] - 1.0, cx[1] + 1.0, 0.6)
+    rf_width, rf_length = sizes["RF"]
+    rf_y = snap(cx[1] + 3.0)
+    rf_heads = poly_resistor(draw, snap(cx[0] - 0.2 - 2.0 - 1.04 - rf_length), rf_y, rf_width, rf_length)
+    head_y = rf_y + rf_width / 2
+    draw.via(rf_heads[1], head_y, "met1", "met4")
+    draw.hwire("met4", head_y, rf_heads[1] - 0.3, cx[0] + 1.0, 0.6)
+    draw.via(rf_heads[0], head_y, "met1", "met3")
+
+    # top plates: VDDA drops to a, and AOUT comes down past CFF, beyond CL's VSS tongue
+    drops = {"VDDA": ((cff[0] + cff[2]) / 2, cff), "AOUT": (cl[2] - 0.7, cl)}
     ground = snap(cff[2] + 0.2 + 1.4 + 0.3)
     assert ground + 0.3 + 0.3 < drops["AOUT"][0] - 0.245 and ground - 0.3 > cl[0]
-    ports["DET"] = snap(drops["DET"][0])
+    ports["DET"] = snap(rf_heads[0])
 
     # each channel's tracks reach only their own ports and risers, so that AOUT and VSS stay out
     # from under the G plate
@@ -671,6 +686,8 @@ def gain(draw, x, y):
     draw.box("met3", cap_x - 1.0, g_track - 0.3, cin[0], g_track + 0.3)
     draw.box("via2", cap_x - 0.85, g_track - 0.1, cap_x - 0.65, g_track + 0.1)
     plate_riser(draw, ground, cl, tracks["a"]["VSS"])
+    assert tracks["c"]["AZB"] + 1.0 < rf_y
+    riser(draw, ports["DET"], [tracks["a"]["DET"], head_y])
     for net, (place, cap) in drops.items():
         drop(draw, place, cap[1] + 1.0, tracks["a"][net])
     return {net: (port_x, tracks[homes[net]][net]) for net, port_x in ports.items()}
@@ -707,18 +724,19 @@ def comparator(draw, x, y):
     first-stage and second-stage loads as one array of a unit cell, the hysteresis trims and
     switches, and the output logic. Returns {port: (x, y)} of a point on each port's track."""
     sizes = {                                       # W, L of one instance
-        "MT": (4.0, 2.0), "MTF": (4.0, 0.5),        # XMTA to XMTC, XMTFA to XMTFC
+        "MT": (4.0, 2.0), "MTF": (4.0, 0.5),        # XMTA to XMTE, XMTFA to XMTFE
         "M1": (8.0, 1.25), "M2": (8.0, 1.25),       # XM1A to XM1H, XM2A to XM2H
         "MX1": (8.0, 1.25), "MX2": (8.0, 1.25),     # XMX1A to XMX1E, XMX2A to XMX2E
         "load": (12.0, 2.0),                        # every instance of M3 to M8
-        "trim": (6.0, 2.0),                         # XMHB, XMH0, XMH1A and XMH1B
+        "trim": (4.0, 2.0),                         # XMH0, XMH1A and XMH1B
+        "trim base": (7.0, 2.0),                    # XMHB, always on
         "MS0": (1.0, 0.5), "MS1": (1.0, 0.5), "MR": (1.0, 0.5),
         "M9": (2.0, 1.0), "M10": (2.0, 1.0),
         "MCL": (0.42, 0.5),
         "inverter n": (0.42, 0.5), "inverter p": (0.42, 0.5),   # IH0, IH1, IEN, IR
         "NA": (0.42, 0.5), "NP": (0.84, 0.5), "IO1": (0.42, 0.84, 0.5), "IO2": (0.84, 1.68, 0.5),
     }
-    counts = {"MT": 3, "MTF": 3, "M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 7, "M4": 4, "M5": 8, "M6": 4,
+    counts = {"MT": 5, "MTF": 5, "M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 7, "M4": 4, "M5": 8, "M6": 4,
               "M7": 1, "M8": 1}
 
     # tail and footer, a strip each
@@ -766,10 +784,11 @@ def comparator(draw, x, y):
                 ("n", *sizes["M9"], ["D", "VSS", "C"], ["D", "D"]),
                 ("n", *sizes["MCL"], ["VSS", "C"], ["ENB"]),
                 ("ptap", "VSS")]
-    # trims in the order MH0, MH1A, MH1B, MHB
+    # trims in the order MH0, MH1A, MH1B, then MHB in a strip of its own width
     p1_items = [("ntap", "VDDA"),
                 *loads,
-                ("p", *sizes["trim"], ["H0", "A", "H1", "A", "VDDA"], ["B"] * 4),
+                ("p", *sizes["trim"], ["H0", "A", "H1", "A"], ["B"] * 3),
+                ("p", *sizes["trim base"], ["A", "VDDA"], ["B"]),
                 ("p", *sizes["MS0"], ["H0", "VDDA", "H1"], ["HYS0B", "HYS1B"]),
                 ("p", *sizes["MR"], ["A", "VDDA"], ["RELEASE"]),
                 ("ntap", "VDDA")]

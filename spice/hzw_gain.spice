@@ -2,9 +2,16 @@
 .subckt hzw_gain VDDA VSS DET AOUT AUTOZERO NB_CMP BIAS_EN
 
 * input coupling
+* DET carries about 40 mV of carrier ripple under a -30 dBm burst. RF (4.5 kohm) and CX take it out
+* before Cin, about 17 times at 1.9 GHz, while the envelope passes. Without them the ripple's large
+* current through Cin left the floating gate's charge to the simulator's tolerance, and G came out
+* of every burst a few mV higher in transient runs.
+XRF DET X VSS sky130_fd_pr__res_high_po W=0.69 L=8
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9
+
 * Cin (0.5 pF) is about five times G's own capacitance once M_IN's Miller share is counted, so G
 * keeps about 82% of DET's swing. The finger ratio below makes up for it.
-XCIN DET G sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCIN X G sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 
 * supply feedforward
 * NB_CMP rises about 0.6 mV for a 20 mV step on VDDA, which lifts the load current by 0.7% and
