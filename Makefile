@@ -82,10 +82,10 @@ signoff:
 # signoff sim exits 1 when a row misses, which is a result to record; 2 or more is an error.
 RECORDS_BUILD ?= $(BUILD)/records
 RECORDS_JOBS ?= 8
-SENSITIVITY_LEVELS ?= -30,-33,-36
+SENSITIVITY_LEVELS ?= -30,-33,-36,-39
 MISMATCH_CORNERS ?= tt,ss_cold
 MISMATCH_SAMPLES ?= 300
-CROSSING_BENCHES := bias rfgain refhold trip strong
+CROSSING_BENCHES := bias rfgain refhold trip gain current droop quiet noise strong
 RECORD_VIEWS := the drawn core extracted, with the bias and the RF stage as schematics
 
 records: crossings sensitivity mismatch300

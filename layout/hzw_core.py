@@ -451,6 +451,7 @@ def envdet(draw, x, y):
         "MF": (60.0, 0.5), "MH": (60.0, 0.5),   # in fingers of MD's width
         "RG": (0.69, 3.2), "RL": (1.0, 66.0), "RV": (1.0, 4.0),
         "CC": (22.0, 22.0), "CB": (22.0, 22.0), "CS": (39.4, 39.4), "CV": (29.6, 29.6), "CL": (9.9, 9.9),
+        "IEN": (0.42, 0.5), "IEP": (0.84, 0.5), "MPD": (0.42, 0.5),
     }
     count = 12
     finger, length = sizes["MD"]
@@ -462,14 +463,19 @@ def envdet(draw, x, y):
     strip_sd = ["VSS", "S", "DET", "S"] * half + ["VSS"]
     strip_gates = ["BIAS_EN", "G", "G", "BIAS_EN"] * half
     strip_lengths = [short, length, length, short] * half
-    n_items = [("ptap", "VSS"), ("n", finger, strip_lengths, strip_sd, strip_gates), ("ptap", "VSS")]
-    p_items = [("ntap", "VDDA"), ("p", finger, short, ["VDDA", "H"] * half + ["VDDA"], ["VSS"] * count),
-               ("ntap", "VDDA")]
+    # the enable inverter and DET's sleep pull-down share a VSS source beside the strip
+    assert sizes["IEN"] == sizes["MPD"]
+    n_items = [("ptap", "VSS"), ("n", finger, strip_lengths, strip_sd, strip_gates),
+               ("n", *sizes["IEN"], ["ENB", "VSS", "DET"], ["BIAS_EN", "ENB"]), ("ptap", "VSS")]
+    p_items = [("ntap", "VDDA"), ("p", finger, short, ["VDDA", "H"] * half + ["VDDA"], ["ENB"] * count),
+               ("p", *sizes["IEP"], ["VDDA", "ENB"], ["BIAS_EN"]), ("ntap", "VDDA")]
 
     # TANK stays off DET's neighbours in the channel below the strip
-    below = ["TANK", "VSS", "H", "S", "DET", "DV"]
-    middle = ["BIAS_EN", "G", "NB_DET", "VSS"]
-    above = ["VDDA", "H"]
+    below = ["TANK", "VSS", "H", "S", "DET", "DV", "ENB"]
+    # ENB and BIAS_EN run highest in the middle channel, so that the header's ENB gates and the
+    # p row's enable inverter, above the detector strip, reach them without crossing its G stubs
+    middle = ["G", "NB_DET", "VSS", "BIAS_EN", "ENB"]
+    above = ["VDDA", "H", "ENB"]
     ports = {net: snap(x + 0.4 + 0.7 * n) for n, net in enumerate(["VSS", "DET", "TANK", "BIAS_EN", "NB_DET", "VDDA"])}
 
     # RL along the bottom, in one straight body: a folded one gets a contact head for each fold,
@@ -496,7 +502,7 @@ def envdet(draw, x, y):
     p_base = middle_base + len(middle) * PITCH + 0.3 + finger + 0.53
     p_pins, p_end = row(draw, left, p_base, p_items, flip=True)
     above_base = p_base + 0.35
-    risers = {"H": snap(p_end + 1.5), "VSS": snap(p_end + 2.2)}
+    risers = {"H": snap(p_end + 1.5), "VSS": snap(p_end + 2.2), "ENB": snap(p_end + 2.9)}
 
     # CC (G) and above it CB, then CS and CV. CB stands 1.5 um right of CC, so that its drop
     # passes beside CC's top plate, and its plate is joined to CS's (VSS).
@@ -523,6 +529,7 @@ def envdet(draw, x, y):
     high = channel(draw, above_base, above, joined(p_pins, Pins()), reach)
     riser(draw, risers["H"], [low["H"], high["H"]])
     riser(draw, risers["VSS"], [low["VSS"], mid["VSS"]])
+    riser(draw, risers["ENB"], [low["ENB"], mid["ENB"], high["ENB"]])
     plate_riser(draw, tongues["G"], caps["CC"], mid["G"])
     plate_riser(draw, tongues["VSS"], caps["CS"], mid["VSS"])
     plate_riser(draw, tongues["VDDA"], caps["CV"], high["VDDA"])

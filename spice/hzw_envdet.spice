@@ -30,10 +30,11 @@ XMF S BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.
 XCS S VSS sky130_fd_pr__cap_mim_m3_1 W=39.4 L=39.4
 
 * load
-* The header is always on, and the bias replica's RL is 62 squares. Here RL is 6% longer, which is
+* The header follows BIAS_EN, as the replica's does, and the bias replica's RL is 62 squares. Here RL
+* is 6% longer, which is
 * 1/(gm*RL): the replica's current, (VDDA - VGS)/RL, grows with VDDA, and the longer RL takes the
 * extra drop, so DET idles about 60 mV below the replica's VGS and no longer moves with VDDA.
-XMH H VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMH H ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=66
 
 * filter
@@ -44,4 +45,12 @@ XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=66
 XRV DET DV VSS sky130_fd_pr__res_high_po W=1 L=4
 XCV DV VDDA sky130_fd_pr__cap_mim_m3_1 W=29.6 L=29.6
 XCL DET VSS sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9
+
+* sleep: header off and DET at VSS
+* DET then rises about 0.6 V at wake instead of falling 1.2 V from VDDA. The gain stage's floating
+* gate follows DET through Cin, so it wakes near its own operating point, and the gain stage no
+* longer kicks DET by 100 mV or more through Cin while the reference is being zeroed.
+XIEN ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIEP ENB BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPD DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends hzw_envdet
