@@ -1,7 +1,7 @@
 commonmode: comparator trip points against its input common mode, in the drawn core
-* The gain stage drives AOUT, so a source through 1 kohm of poly overrides it and sets the common
-* mode, within the stage's current times 1 kohm (printed as aout_v). ZERO and AUTOZERO stay low,
-* so REF is free, and it ramps through +-60 mV about the common mode.
+* The gain stage drives AOUT, so a source through about 100 ohm of poly overrides it and sets the
+* common mode, within the stage's current times that (printed as aout_v). ZERO and AUTOZERO stay
+* low, so REF is free, and it ramps through +-60 mV about the common mode.
 .param cm = 0.75
 .param hys = 1
 .param h0 = {vdd*(hys - 2*floor(hys/2))}
@@ -21,7 +21,7 @@ XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 * common mode on AOUT (INP), ramp on REF (INN)
 VINP inpx 0 {cm}
-XRINP inpx inp 0 sky130_fd_pr__res_high_po W=1 L=3
+XRINP inpx inp 0 sky130_fd_pr__res_high_po W=10 L=3
 VINN innx 0 pwl(0 {cm} 2u {cm} 62u {cm-0.06} 182u {cm+0.06} 242u {cm})
 XRINN innx inn 0 sky130_fd_pr__res_high_po W=1 L=83
 

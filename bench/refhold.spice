@@ -1,7 +1,7 @@
 refhold: zeroing error and injection over AOUT's window, from both ends of REF
 * AOUT comes from the real gain stage and is pulled over its window through 27 kohm of poly.
-* The operating point is the sleep state with REF and DET held at their presets, and EN rises 10 ns
-* later, so the sleep pull-down gets no time to help. A start with uic instead left the comparator's
+* The operating point is the sleep state, with DET at VSS and REF held at its preset, and EN rises
+* 10 ns later, so the sleep pull-down gets no time to help. A start with uic instead left the comparator's
 * first stage at 0 V against REF at VDDA, which no sleep state gives.
 .param vshift = 0
 .param ref0 = 0
@@ -22,7 +22,7 @@ XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
 XCORE vdda 0 vdda nbdet nbcmp en zero az rel vdda 0 out det aout ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
-.ic v(det)={vdd} v(ref)={ref0}
+.ic v(det)=0 v(ref)={ref0}
 .save v(ref) v(aout) v(vdda)
 .tran 2n 3u 0 5n
 .control
