@@ -232,6 +232,53 @@ Trip and strong benches on the extracted core unless named, with the 1 us bursts
 - **A measure named like a node hid it.** A `meas` named `nbcmp` shadowed `v(nbcmp)`. Measures now
   use names that no node has.
 
+## Gain stage and the quieter detector
+
+Scratch decks of the bias, RF stage and detector (schematic, in `scratch/`, not kept), then the
+project's benches on the schematic (`signoff sim ... --schematic`) and on the extracted core.
+
+- **DET moved 1.1 mV for a 20 mV VDDA step and stayed there (scratch, every corner).** Behind a
+  gain of 5 that is 5.5 mV at the comparator. DET sits at the replica's VGS, whose current is
+  (VDDA - VGS)/RL, so DET follows VDDA by 1/(1 + gm*RL), about 5.5%. MD's RL is now 6% longer than
+  the replica's (66 against 62 squares), which is 1/(gm*RL), and the longer RL takes the extra
+  drop: the lasting shift is under 0.06 mV at every corner.
+- **What was left of the step was a 0.7 mV spike at the ramp's start and a 1.1 mV dip at its end
+  (scratch, tt, CV 2.2 pF).** CV pushes its current into DET at once, while MD copies the Cc
+  currents a few ns later, through RG and the replica's loop, so no size of CV nulled both ends.
+  RV (4 squares) in series with CV delays CV's charge by as much, and CL (0.2 pF to VSS) keeps
+  DET's filter at the carrier: 0.04 to 0.06 mV at the three corners with CV at 1.8 pF.
+- **DET's noise against its speed (scratch).** Twelve MD fingers of 5/0.8 with Cc at 1 pF and RL at
+  20 kohm gave 0.67, 0.58 and 0.75 mV; twelve of 5/1.2 with Cc at 1.3 pF, CV at 2.6 pF and RL at
+  27 kohm gave 0.55, 0.48 and 0.61 mV, but with 3.2 pF on DET it took 0.43 and 0.54 us at tt and
+  ss_cold to come back within 5 mV after a -10 dBm burst, against 0.16 and 0.19 us for the old
+  detector. The design keeps twelve fingers of 5/1 (60 um2), Cc at 1 pF, CV at 1.8 pF and CL at
+  0.2 pF with RL at 20 kohm: 0.65, 0.56 and 0.73 mV, and 0.24 and 0.30 us.
+- **The gain after the wake was 4.5 at ss_cold, and 3.3 in the worst of 30 samples (gain stage's
+  own decks).** With the reset opening after 8 cycles, DET was still 1 to 6 mV off its idle level
+  at ss_cold, so the reset left the stage's gate away from AOUT's level and M_IN and M_L at
+  different current densities. The reset now opens after 12 of the 16 cycles.
+- **Zero error of -0.45 mV at ss_cold (quiet, extracted).** As the reset charged REF from VSS
+  through AOUT, the stage's gate rose 1.1 V from below VSS and kicked DET up by about 120 mV
+  through Cin, and DET was still 0.9 mV away when the reset opened, so AOUT was still rising as ZERO
+  fell. DET now sits at VSS in sleep, with the detector's header off, so the gate follows DET up at
+  wake and meets AOUT near its own level: -0.05 mV (schematic).
+- **The stage's gate came out of every burst a few mV higher (scratch, transient).** AOUT stayed
+  16 mV low after a -30 dBm burst at tt and 32 mV after -36 dBm, and the figure changed with the
+  simulator's settings (reltol 1e-4: 7 mV, Gear: 15 mV, 5 ps steps: 13 mV). DET carries about
+  40 mV of carrier ripple, whose current through Cin is large, and the floating gate kept the
+  tolerance's error as charge. A 4.5 kohm RF and a 0.2 pF CX in front of Cin take the ripple out:
+  0.1 to 0.4 mV.
+- **Behind the gain stage the trip points read about 4 mV higher (trip, schematic): VF 32 mV at tt
+  and VR at code 11 52 mV at ff_hot.** M3 went from eight units to seven and M5 from ten to eight,
+  and the hysteresis trims from 1.5/2 to 7/2 (always on) and 4/2 (switched), which also widens the
+  code's span from 2.6 to 4.6 mV at tt.
+- **The fall after a -10 dBm burst took 0.69 us at ss_cold (strong, schematic).** DET took 0.31 us
+  to come back within 4 mV (VF over the gain), AOUT followed in 16 ns, and the comparator took
+  0.37 us more: with only part of the three-unit tail left to pull it, B slews down from VDDA. Four
+  units gave 0.26 us and five 0.21 us in a comparator step deck at ss_cold. The tail is five units.
+- **KLayout's via2.5 and Magic's via2.4a flagged RF's DET end (hzw_core DRC).** The riser's via2
+  sat on via1's small metal 2 pad. The head now takes a full via stack up to metal 3.
+
 ## Sequencer and co-simulation
 
 - **Timestep too small at a clock breakpoint.** With the default maximum step equal to TSTEP, time
