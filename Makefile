@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup gmid rtl model seq-bench layout wake flow fer test unit signoff datasheet clean records crossings sensitivity mismatch300
+.PHONY: all setup gmid rtl model seq-bench layout wake flow fer test unit signoff datasheet clean records crossings sensitivity mismatch300 rf-spread
 
 all: gmid rtl model layout
 
@@ -116,6 +116,16 @@ mismatch300: setup layout
 	$(PY) tools/records.py mismatch --config records/mismatch300.toml --corners $(MISMATCH_CORNERS) \
 	    --samples $(MISMATCH_SAMPLES) --values $(RECORDS_BUILD)/mismatch300/spec/values.csv \
 	    --command "make mismatch300" --views "$(RECORD_VIEWS)" --out records/mismatch300.md
+
+# M1's current in mismatch, split into the bias chain's sources
+RF_SPREAD_CORNERS ?= tt,ss_cold
+
+rf-spread: setup layout
+	rm -rf $(RECORDS_BUILD)/rf_spread
+	signoff sim signoff/hazewake.toml rfgain --corner $(RF_SPREAD_CORNERS) --samples 30 \
+	    --out $(RECORDS_BUILD)/rf_spread -j $(RECORDS_JOBS) || test $$? -eq 1
+	$(PY) tools/rf_spread.py $(RECORDS_BUILD)/rf_spread --corners $(RF_SPREAD_CORNERS) \
+	    --command "make rf-spread" --out records/rf_spread.md
 
 # frame error rate of the model: its parameters from the model bench at each corner, then
 # FER_WINDOWS beacon windows at each level

@@ -23,7 +23,10 @@ Cwire tank 0 20f
 * far longer than its period, carry through the whole run.
 .ic v(tank)={vdd}
 
-.save i(vrf) xrf.g xcore.xenv.g
+.save i(vrf) xrf.g xcore.xenv.g xrf.d1 xrf.s1 xbias.rc xbias.rfs
+.save @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmfr.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xmdk.msky130_fd_pr__nfet_01v8[id]
+.save @m.xrf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xrf.xm1.msky130_fd_pr__nfet_01v8[gds]
 .control
 option method=gear
 
@@ -32,6 +35,25 @@ tran 1n 2u uic
 let charge = integ(i(vrf)*(time ge 1.8e-6))
 let irf_ua = -1e6*charge[length(charge) - 1]/0.2e-6
 echo "irf_ua = $&irf_ua"
+
+* the chain that sets M1's current, at the end of the run: the constant-gm unit (XMP2), the NB_RF
+* branch (through the replica's footer), M1, and the drain voltages of M1 and of its replica;
+* and NB_CAS's branch, which the stage's current budget counts
+let last = length(time) - 1
+let i_unit_ua = 1e6*abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id][last])
+let i_nbrf_ua = 1e6*@m.xbias.xmfr.msky130_fd_pr__nfet_01v8[id][last]
+let i_m1_ua = 1e6*@m.xrf.xm1.msky130_fd_pr__nfet_01v8[id][last]
+let i_nbcas_ua = 1e6*@m.xbias.xmdk.msky130_fd_pr__nfet_01v8[id][last]
+let m1_vds_v = v(xrf.d1)[last] - v(xrf.s1)[last]
+let replica_vds_v = v(xbias.rc)[last] - v(xbias.rfs)[last]
+let m1_gds_per_id = @m.xrf.xm1.msky130_fd_pr__nfet_01v8[gds][last]/@m.xrf.xm1.msky130_fd_pr__nfet_01v8[id][last]
+echo "i_unit_ua = $&i_unit_ua"
+echo "i_nbrf_ua = $&i_nbrf_ua"
+echo "i_m1_ua = $&i_m1_ua"
+echo "i_nbcas_ua = $&i_nbcas_ua"
+echo "m1_vds_v = $&m1_vds_v"
+echo "replica_vds_v = $&replica_vds_v"
+echo "m1_gds_per_id = $&m1_gds_per_id"
 
 * gain around 1.9 GHz, 1 MHz steps; peak and -3 dB edges are read off the grid
 ac lin 2001 1.0g 3.0g

@@ -75,9 +75,10 @@ First round
    * - R8
      - The RF gain corner budget left 0.65 dB of margin to the row at ss_cold.
      - major
-     - 16.3 dB at tt, 0.86 mA in M1 at first. Since the detector's signal was raised (see
-       ``det_burst`` in ``doc/failures.md``), M1 draws 0.95 mA at 5 uA/um, its replica is cascoded
-       like M1, and the tank is centred between the MIM corners.
+     - 16.3 dB at tt, 0.86 mA in M1 at first, then 0.95 mA at 5 uA/um while the detector's signal
+       was raised (see ``det_burst`` in ``doc/failures.md``). M1 now draws 0.62 mA from a replica
+       of twelve fingers at L = 0.2, cascoded like M1, and the tank is centred between the MIM
+       corners: 12.8 dB at ss_cold, and 11.2 dB at mean - 3 sigma of 30 samples there.
      - Bench ``rfgain`` at every corner, row ``rf_gain``, and at the crossings of the ranges
        (``records/crossings.md``).
    * - R9

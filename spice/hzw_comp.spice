@@ -2,7 +2,7 @@
 .subckt hzw_comp VDDA VSS INP INN OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1
 
 * tail and footer
-* Three units from the one diode in hzw_bias: 26 uA at tt (18 at ss_cold, 38 at ff_hot), gm/ID 10.
+* Three units from the one diode in hzw_bias: 26 uA at tt (20 at ss_cold, 35 at ff_hot), gm/ID 10.
 * After a strong burst B sits at VDDA, and once DET is back only a quarter of the tail is left to
 * pull B's 2 pF down. With one unit that slew took 0.58 us of the 0.94 us fall after -10 dBm at
 * ss_cold; with three it takes 0.22 of 0.50 us, and DET's own recovery (0.19 us) is the largest part.

@@ -132,7 +132,7 @@ corners and in mismatch and holds each figure to its row. Only SIGNOFF PASS on t
 `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Longer runs are make targets whose tables are committed in records/ (`make crossings`,
-`make sensitivity`, `make mismatch300`, `make fer`; see records/README.md). `make layout` draws the core into
+`make sensitivity`, `make mismatch300`, `make rf-spread`, `make fer`; see records/README.md). `make layout` draws the core into
 build/gds/hzw_core.gds, which is never committed.
 
 `make datasheet` writes doc/datasheet.md from its template doc/datasheet.in.md and the run in

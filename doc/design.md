@@ -10,39 +10,102 @@ The detector, the sampled reference and the comparator are drawn as one cell, hz
 (`layout/hzw_core.py`). Every figure below names its run. "Extracted" means the drawn core
 extracted by signoff, with the bias and RF stage as schematics; "schematic" means all five
 blocks as netlists. The full run is `signoff run signoff/hazewake.toml` (report in
-build/signoff/hazewake/report.json), and the figures of the operating points, the reference and
-the comparator below come from the one that `.ci/run` made at commit 613d187 (2026-12-21).
-Sections that name no such run describe figures from earlier runs, which the comparator's and
-the hold switch's changes at commit ac196c8 did not touch.
+build/signoff/hazewake/report.json), and the figures of the reference and the comparator below
+come from the one that `.ci/run` made at commit 613d187 (2026-12-21). The operating points, the
+RF stage and the signal at the worst corners changed with the RF stage's bias after that run,
+and name the `signoff sim` runs that they come from. Sections that name no run describe figures
+from earlier runs, which the comparator's and the hold switch's changes at commit ac196c8 did
+not touch.
 
 ## Operating points at tt (1.8 V, 27 C)
 
 | block | current | what sets it |
 |---|---|---|
-| hzw_rf | 0.95 mA | M1 is 90 fingers at 5 uA/um (gm/ID 15, gm 15 mS), 45 times its cascoded replica |
-| hzw_bias | 108 uA | constant-gm unit of 10 uA, its mirror outputs, and the 40 uA detector replica |
+| hzw_rf | 0.62 mA | M1 is 144 fingers of 2/0.2 at 2.1 uA/um (gm/ID 18.5, gm 11.4 mS), twelve times its cascoded replica |
+| hzw_bias | 179 uA | constant-gm core of three 10 uA units, its mirror outputs (five units to NB_RF, two to NB_CAS, one to NB_CMP), and the 40 uA detector replica |
 | hzw_core | 66 uA | the detector's 40 uA, and three bias units in the comparator's tail (26 uA) |
 
-The whole macro draws 1.127 mA at tt (wake bench, `iactive_ma`, extracted), within the
+The whole macro draws 0.865 mA at tt (wake bench, `iactive_ma`, extracted core), within the
 specification's 1.2 mA. The constant-gm core follows its poly resistor, so at tt with the
-resistors at their low corner the macro draws 1.43 mA (`records/crossings.md`).
+resistors at their low corner its unit grows by 21% and the macro draws 1.037 mA (wake bench at
+the crossing tt_rc_low, `signoff sim records/crossings.toml wake --corner tt_rc_low --samples 0
+--at pin_dbm=-30`). `records/crossings.md` was made before the change and still holds 1.45 mA.
 
 ## RF stage
 
-M1's bias comes from a replica that copies M1 and its cascode: two fingers at NB_RF under one
-finger of M2 at NB_CAS. So the replica sees M1's VDS at every corner, and M1's current follows it.
+M1's bias comes from a replica that copies M1 and its cascode: twelve of M1's fingers at NB_RF
+under four fingers of M2 at NB_CAS, fed with five bias units (50 uA). M1 carries twelve times
+that, 0.62 mA at tt. The replica's VDS stays within 0.04 to 0.06 V of M1's at tt and ss_cold, and
+within 0.11 V at ff_hot, where its cascode runs in triode, so M1's current follows the replica.
 The first cut used a plain diode, whose VDS sat 0.27 V above M1's, and M1's current fell 36% from
-tt to ss_cold. With the cascode, M1's gm moves -1.5 dB at ss_cold and +1.9 dB at ff_hot against
-tt. What is left is the constant-gm core's own drift with the poly resistor.
+tt to ss_cold. M1's gm now moves -1.5 dB at ss_cold and +1.7 dB at ff_hot against tt, which is
+the constant-gm core's own drift with the poly resistor and the temperature.
+
+M1, its replica and the NB_CAS branch draw 0.69 mA at tt (0.62, 0.05 and 0.02 mA). M1 and the
+replica use L = 0.2 rather than 0.15. At the same current the longer device matches better and
+runs at a higher gm/ID, so it also gives more gain. It costs fT, about 7 GHz against 19 GHz, and a
+gate of 0.27 pF, which Cin (3.5 pF) keeps at the same input divider as before.
 
 The tank's MIM capacitor moves about 12% between its corners, which moves the tank's peak by 6%.
 We centre the tank between the corners that the locked set pairs with it: the peak is at 1.94 GHz
-at tt, 1.84 GHz at ss_cold (MIM high) and 2.05 GHz at ff_hot (MIM low), extracted. Gain at
-1.9 GHz is 17.3, 14.9 and 16.6 dB (rfgain bench, extracted core as the load).
+at tt, 1.84 GHz at ss_cold (MIM high) and 2.05 GHz at ff_hot (MIM low). The RF gain at 1.9 GHz
+follows M1's gm:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| M1's current (mA) | 0.620 | 0.461 | 0.860 |
+| RF gain at 1.9 GHz (dB) | 15.2 | 12.8 | 14.5 |
+| tank's peak (GHz) | 1.940 | 1.842 | 2.048 |
+
+These come from `signoff sim signoff/hazewake.toml rfgain bias --corner tt,ss_cold,ff_hot`
+(schematic bias and RF stage, extracted core as the load). The same run gives the bias's
+start-up to 0.1% in 0.13, 0.20 and 0.08 us and an overshoot of at most 0.07%.
 
 NB_CAS carries two bias units, so that its 1 pF of RF ground comes up with NB_RF at wake. Until
-it does, a small lvt device closes the replica's diode around the cascode; without both, NB_RF
-overshot by 56% at wake.
+it does, an lvt device closes the replica's diode around the cascode. Without it NB_RF overshot by
+39% at wake, and with the small device of the two-unit replica (0.42/0.35) by 17%, so it is now
+8/0.35. NB_CAS sits on two triode devices 2.5 um long, which leave M1 a VDS of 0.57 V at tt and
+0.45 V at ss_cold. With 2 um devices D1 sat 65 mV lower, and under a -10 dBm burst at ff, 1.98 V
+and -20 C, M2's VDS reached 2.005 V. It now peaks at 1.94 V there, and the stress row's figure
+(1.98 V) is the footer's VGS, which is the supply (strong bench at the crossing ff_high_cold).
+
+### M1's current in mismatch
+
+M1's current is a chain of ratios: the constant-gm unit, the PMOS mirror's copy of it into NB_RF,
+and M1's copy of its replica. The rfgain bench prints each current of the chain and the two drain
+voltages, and `tools/rf_spread.py` takes the log of each ratio in every sample, so the four
+sources add up to the log of M1's current. `make rf-spread` runs 30 samples at tt and ss_cold
+and writes `records/rf_spread.md`. Sigmas in percent, 30 samples at tt:
+
+| source | two-finger replica (b1d4a40) | now |
+|---|---|---|
+| constant-gm unit (XMP2's current) | 8.40 | 4.56 |
+| PMOS mirror (NB_RF branch over the unit) | 4.00 | 4.21 |
+| replica and M1 (M1 over the branch, drain voltage taken out) | 12.72 | 2.97 |
+| NB_CAS and the cascodes (M1's VDS against the replica's, through gds/ID) | 1.20 | 0.24 |
+| root-sum-square of the four | 15.81 | 6.88 |
+| M1's current, measured | 18.39 | 5.64 |
+
+The first column was made by `signoff sim signoff/hazewake.toml rfgain --corner tt --samples 30`
+on the netlists of commit b1d4a40, with the rfgain deck that prints the chain's figures. M1 drew 646 to 1328 uA
+there, and now 558 to 679 uA (mean 618 uA).
+
+The replica dominated. Two fingers of 2/0.15 are 0.6 um2 at gm/ID 15, and the kit's threshold
+mismatch grows at short L (its factor is 1.42 at L = 0.15). Twelve fingers of 2/0.2 are 4.8 um2.
+The constant-gm unit came next. With K = 4 and the NMOS pair at L = 2 (gm/ID 10 and 17), the unit
+moved by one and a half times the error of the PMOS mirror XMP1:XMP2. The pair now has K = 8 at
+L = 0.5, near weak inversion, where the unit moves by about two thirds of it. The mirror's own
+devices could not grow, because NB_CMP must still copy one unit through XMP3 (10/0.5), so the
+core was made three slices of one unit, and PG averages three diodes.
+
+The unit and mirror rows were positively correlated before and are negatively correlated now,
+which is why the root-sum-square first fell short of the measured total and now exceeds it. The
+bench reads the unit in XMP2, which is now one of three diodes: its own offset raises the unit
+read there and lowers NB_RF's ratio to it by about as much, and M1 does not see it. What is left
+is mostly the 10/0.5 PMOS devices of the core and of NB_RF's mirror.
+
+At ss_cold the 30 samples give a sigma of 6.6% on M1's current, and an RF gain of 12.74 dB with a
+sigma of 0.51 dB, so 11.2 dB at mean - 3 sigma.
 
 ## Detector bias and DET's level
 
@@ -82,7 +145,7 @@ of about 1.8 mV in that case (`doc/failures.md`).
 ## Comparator
 
 The input pair is nfet_01v8_lvt, eight fingers of 8/1.25 a side (80 um2), in common centroid, near
-weak inversion. Its tail is three bias units (26 uA at tt, 18 uA at ss_cold, 38 uA at ff_hot),
+weak inversion. Its tail is three bias units (26 uA at tt, 20 uA at ss_cold, 35 uA at ff_hot),
 three W/L = 4/2 fingers mirrored from one diode in hzw_bias. Each side of the first stage has a
 PMOS diode and a cross-coupled PMOS driven from the other side, all built from one 12/2 unit: M3
 (diode on A) eight units, M4 four, M6 (diode on B) four and M5 ten. VF follows M4/M3 and VR follows M5/M6, so both sit on the REF side of zero.
@@ -137,11 +200,16 @@ pin_dbm=-30` on the circuits of commit ac196c8; the other lines come from the CI
 
 ## Signal at the worst corners
 
-Under a -30 dBm burst DET drops 160, 110 and 106 mV at tt, ss_cold and ff_hot (wake bench,
-extracted), against the project's 100 mV. The drop is set by the RF gain, which the tank's MIM
-corner and M1's gm move in opposite directions at ss_cold and ff_hot, so the two ends are kept
-about equal. The attempts that got it there are in `doc/failures.md`. The lowest level detected
-at each corner is in `records/sensitivity.md`.
+Under a -30 dBm burst DET drops 103, 71 and 67 mV at tt, ss_cold and ff_hot (wake bench,
+extracted core, `signoff sim signoff/hazewake.toml wake --corner tt,ss_cold,ff_hot --samples 0
+--at pin_dbm=-30`), against the project's 100 mV, and every window still gives one clean pulse.
+With M1 at 0.95 mA the drop was 160, 110 and 106 mV. The RF gain fell by about 2 dB when M1's
+current came down to make room for the baseband gain stage, and the detector's square law doubles
+that in DET's drop, so the stage between DET and the comparator must make up the difference. The
+drop is set by the RF gain, which the tank's MIM corner and M1's gm move in opposite directions at
+ss_cold and ff_hot, so the two ends are kept about equal. The attempts that got it there are in
+`doc/failures.md`. The lowest level detected at each corner is in `records/sensitivity.md`, made
+before the change.
 
 ## Noise
 

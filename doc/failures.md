@@ -205,6 +205,21 @@ Trip and strong benches on the extracted core unless named, with the 1 us bursts
 
 ## Bias and RF stage
 
+- **M1's current spread 18% (one sigma) in mismatch (rfgain, 30 samples at tt).** M1 drew 646 to
+  1328 uA. Splitting it by ratios (`tools/rf_spread.py`) gave 12.7% from the replica, two fingers
+  of 2/0.15, 8.4% from the constant-gm unit and 4.0% from the PMOS mirror into NB_RF. The replica
+  is now twelve fingers of 2/0.2 under five units, M1 144 such fingers at 0.62 mA, and the core
+  three slices of one unit with a K = 8 pair near weak inversion: 5.6%, 558 to 679 uA.
+- **The three-slice core did not start in the rfgain bench at tt.** Its first pair, 27 devices of
+  8/2, put about 4 pF on NG, and MPS disarmed the injector before the core ran; the bias bench,
+  whose BIAS_EN rises after 1 ns, still started. The pair at L = 0.5 has 54 um2 of gate and starts
+  in 0.13 us at tt in both benches.
+- **NB_RF overshot 37% at wake with five units in the replica.** The clamp XMQ (0.42/0.35) passed
+  the five units only at a high VGS, so the replica's VDS collapsed until NB_CAS was up. At 8/0.35
+  the overshoot is 0.07%.
+- **M2's VDS still reached 2.005 V at ff, 1.98 V and -20 C under -10 dBm (strong),** with M1 at
+  0.62 mA (2.09 V at 0.95 mA). NB_CAS's triode devices went from L = 2 to 2.5, which lifts D1 by
+  65 mV: 1.94 V.
 - **NB_RF overshot 56% at wake (bias).** With the replica's cascode, NB_RF rose freely until
   NB_CAS, with 1 pF of RF ground on it, came up. A small lvt clamp closes the replica's diode
   until then, and NB_CAS now gets two units of current: 0.16% overshoot.
