@@ -2,7 +2,7 @@
 .subckt hzw_comp VDDA VSS INP INN OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1
 
 * tail and footer
-* Five units from the one diode in hzw_bias: 43 uA at tt (30 at ss_cold, 63 at ff_hot), gm/ID 10.
+* Five units from the one diode in hzw_bias: 43 uA at tt (33 at ss_cold, 58 at ff_hot), gm/ID 10.
 * After a strong burst B sits at VDDA, and once AOUT is back only part of the tail is left to pull
 * B's 2 pF down. Behind the gain stage DET must come back to within VF over the gain, which takes
 * longer than VF alone did, so the tail grew from three units to five to win the time back: the
