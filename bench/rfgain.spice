@@ -1,4 +1,4 @@
-* rfgain: RF stage gain, M1's gate to the detector's input, with its bias and the detector as load
+* rfgain: RF stage gain, M1's gate to TANK, the detector's input, with its bias and the detector as load
 .include bench/include/hzw_tank.spice
 
 Vdd vdda 0 {vdd}
@@ -23,7 +23,7 @@ Cwire tank 0 20f
 * far longer than its period, carry through the whole run.
 .ic v(tank)={vdd}
 
-.save i(vrf) xrf.g xcore.xenv.g xrf.d1 xrf.s1 xbias.rc xbias.rfs
+.save i(vrf) xrf.g tank xcore.xenv.g xrf.d1 xrf.s1 xbias.rc xbias.rfs
 .save @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmfr.msky130_fd_pr__nfet_01v8[id]
 .save @m.xbias.xmdk.msky130_fd_pr__nfet_01v8[id]
 .save @m.xrf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xrf.xm1.msky130_fd_pr__nfet_01v8[gds]
@@ -58,8 +58,12 @@ echo "m1_gds_per_id = $&m1_gds_per_id"
 * gain around 1.9 GHz, 1 MHz steps; peak and -3 dB edges are read off the grid
 ac lin 2001 1.0g 3.0g
 let f = real(frequency)
-let gain = db(v(xcore.xenv.g)/v(xrf.g))
+* The detector's input is TANK, its pin. MD's gate lies behind the detector's own Cc, which the
+* gate's 0.35 pF divides by about 0.75; that is printed beside it.
+let gain = db(v(tank)/v(xrf.g))
 meas ac gain_db find gain at=1.9g
+let gate_gain = db(v(xcore.xenv.g)/v(xrf.g))
+meas ac gate_gain_db find gate_gain at=1.9g
 let peak = vecmax(gain)
 let f_peak_ghz = vecmax(f*(gain ge peak))/1e9
 let band = gain ge (peak - 3)
