@@ -450,7 +450,7 @@ def envdet(draw, x, y):
         "MD": (5.0, 1.0),                       # each of XMD1 to XMD12, one finger each
         "MF": (60.0, 0.5), "MH": (60.0, 0.5),   # in fingers of MD's width
         "RG": (0.69, 3.2), "RL": (1.0, 66.0), "RV": (1.0, 4.0),
-        "CC": (22.0, 22.0), "CB": (22.0, 22.0), "CS": (39.4, 39.4), "CV": (29.6, 29.6), "CL": (9.9, 9.9),
+        "CC": (19.7, 19.7), "CB": (22.0, 22.0), "CS": (39.4, 39.4), "CV": (26.3, 26.3), "CL": (9.9, 9.9),
         "IEN": (0.42, 0.5), "IEP": (0.84, 0.5), "MPD": (0.42, 0.5),
     }
     count = 12
@@ -508,7 +508,8 @@ def envdet(draw, x, y):
     # passes beside CC's top plate, and its plate is joined to CS's (VSS).
     cap_y = above_base + len(above) * PITCH + 1.5
     caps = {"CC": mim(draw, x + 1.0, cap_y, *sizes["CC"])}
-    caps["CS"] = mim(draw, caps["CC"][2] + 3.0, cap_y, *sizes["CS"])
+    cb_right = caps["CC"][0] + 1.5 + sizes["CB"][0]
+    caps["CS"] = mim(draw, max(caps["CC"][2], cb_right) + 3.0, cap_y, *sizes["CS"])
     caps["CV"] = mim(draw, caps["CS"][2] + 3.0, cap_y, *sizes["CV"])
     caps["CB"] = mim(draw, caps["CC"][0] + 1.5, caps["CC"][3] + 2.0, *sizes["CB"])
     draw.box("met3", caps["CB"][2], caps["CB"][1] - 0.2, caps["CS"][0], caps["CB"][3] + 0.2)
@@ -517,7 +518,9 @@ def envdet(draw, x, y):
     caps["CL"] = mim(draw, rl_heads[1] - 14.0, n_base + 0.7, *sizes["CL"])
     assert caps["CL"][3] + 0.2 + 1.34 < cap_y
 
-    tongues = {"G": caps["CC"][2] - 2.0, "VSS": caps["CS"][0] + 4.0, "VDDA": caps["CV"][0] + 2.0}
+    # G's tongue comes down the middle of CC, clear of the risers right of the rows
+    tongues = {"G": caps["CC"][0] + 9.0, "VSS": caps["CS"][0] + 4.0, "VDDA": caps["CV"][0] + 2.0}
+    assert tongues["G"] + 0.3 + 0.3 < min(risers.values())
     drops = {"TANK": (caps["CC"][0] + 5.0, caps["CC"]), "NB_DET": (caps["CC"][2] + 0.9, caps["CB"]),
              "S": (caps["CS"][0] + 1.0, caps["CS"]), "DV": (rv_heads[1] + 1.5, caps["CV"]),
              "DET": (caps["CL"][0] + 1.0, caps["CL"])}
@@ -731,19 +734,19 @@ def comparator(draw, x, y):
     first-stage and second-stage loads as one array of a unit cell, the hysteresis trims and
     switches, and the output logic. Returns {port: (x, y)} of a point on each port's track."""
     sizes = {                                       # W, L of one instance
-        "MT": (4.0, 2.0), "MTF": (4.0, 0.5),        # XMTA to XMTE, XMTFA to XMTFE
+        "MT": (4.0, 2.0), "MTF": (4.0, 0.5),        # XMTA to XMTF, XMTFA to XMTFF
         "M1": (8.0, 1.25), "M2": (8.0, 1.25),       # XM1A to XM1H, XM2A to XM2H
         "MX1": (8.0, 1.25), "MX2": (8.0, 1.25),     # XMX1A to XMX1E, XMX2A to XMX2E
         "load": (12.0, 2.0),                        # every instance of M3 to M8
-        "trim": (4.0, 2.0),                         # XMH0, XMH1A and XMH1B
-        "trim base": (7.0, 2.0),                    # XMHB, always on
+        "trim": (3.7, 2.0),                         # XMH0, XMH1A and XMH1B
+        "trim base": (6.5, 2.0),                    # XMHB, always on
         "MS0": (1.0, 0.5), "MS1": (1.0, 0.5), "MR": (1.0, 0.5),
         "M9": (2.0, 1.0), "M10": (2.0, 1.0),
         "MCL": (0.42, 0.5),
         "inverter n": (0.42, 0.5), "inverter p": (0.42, 0.5),   # IH0, IH1, IEN, IR
         "NA": (0.42, 0.5), "NP": (0.84, 0.5), "IO1": (0.42, 0.84, 0.5), "IO2": (0.84, 1.68, 0.5),
     }
-    counts = {"MT": 5, "MTF": 5, "M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 7, "M4": 4, "M5": 8, "M6": 4,
+    counts = {"MT": 6, "MTF": 6, "M1": 8, "M2": 8, "MX1": 5, "MX2": 5, "M3": 7, "M4": 4, "M5": 8, "M6": 4,
               "M7": 1, "M8": 1}
 
     # tail and footer, a strip each

@@ -104,7 +104,7 @@ XMDD10 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58
 XMDD11 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMDD12 NB_DET GR DS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRGR NB_DET GR VSS sky130_fd_pr__res_high_po W=0.69 L=3.2
-XCCR VDDA GR sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCCR VDDA GR sky130_fd_pr__cap_mim_m3_1 W=19.7 L=19.7
 XMFD DS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMCD NB_DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hzw_bias

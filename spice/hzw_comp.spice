@@ -2,11 +2,11 @@
 .subckt hzw_comp VDDA VSS INP INN OUT NB_CMP BIAS_EN RELEASE HYS0 HYS1
 
 * tail and footer
-* Five units from the one diode in hzw_bias: 43 uA at tt (33 at ss_cold, 58 at ff_hot), gm/ID 10.
+* Six units from the one diode in hzw_bias: 52 uA at tt (40 at ss_cold, 70 at ff_hot), gm/ID 10.
 * After a strong burst B sits at VDDA, and once AOUT is back only part of the tail is left to pull
 * B's 2 pF down. Behind the gain stage DET must come back to within VF over the gain, which takes
-* longer than VF alone did, so the tail grew from three units to five to win the time back: the
-* comparator's part of the fall after AOUT returns went from 330 to 210 ns at ss_cold.
+* longer than VF alone did, so the tail grew from three units to six to win the time back: the
+* comparator's part of the fall after AOUT returns went from 330 to 160 ns at ss_cold.
 * MT sits at VDSAT at tt and slightly in triode at ff_hot and at cm = 0.6, which moves the trip
 * points by under 0.5 mV (commonmode bench). The footer has a finger for each unit.
 XMTA TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,11 +14,13 @@ XMTB TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 
 XMTC TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTD TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTE TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTF TAIL NB_CMP FT VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFA FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFB FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFC FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFD FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTFE FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFF FT BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, 80 um2 a side in eight fingers: lvt for headroom at ss_cold, gm/ID 22
 * (0.2 uA/um), so the trip points are set by the load ratios below
@@ -56,7 +58,7 @@ XMX2E A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.5
 
 * first-stage loads: one unit of W/L = 12/2 (24 um2), each its own instance for mismatch,
 * moderate inversion near the trip (gm/ID 15)
-* VF follows M4/M3 and VR follows M5/M6, both positive in (AOUT - REF): about 28 and 39 mV at tt
+* VF follows M4/M3 and VR follows M5/M6, both positive in (AOUT - REF): about 29 and 40 mV at tt
 * at the gain stage's ramp of about 1.2 mV/us. M3 went from eight units to seven and M5 from ten to
 * eight when the comparator moved behind the gain stage and its tail grew, which had lifted both
 * trip points by 4 to 6 mV.
@@ -87,14 +89,14 @@ XM5F A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=
 XM5G A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM5H A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* hysteresis code: one trim of 7/2 beside M5 is always on, and HYS0 switches in one trim of 4/2 and
-* HYS1 two, so VR steps evenly by about 1.5 mV a code and VF stays put. Both trip points grow with
-* absolute temperature, so VF >= 18 mV at ss_cold and VR <= 50 mV at ff_hot leave the code a window
-* of 9.3 to 14.3 mV at tt.
-XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=7 L=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hysteresis code: one trim of 6.5/2 beside M5 is always on, and HYS0 switches in one trim of
+* 3.7/2 and HYS1 two, so VR steps evenly by about 1.6 mV a code and VF stays put. Both trip points
+* grow with absolute temperature, so VF >= 18 mV at ss_cold and VR <= 50 mV at ff_hot leave the code
+* a window of 9.2 to 13.7 mV at tt.
+XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.5 L=2 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=3.7 L=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=3.7 L=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=3.7 L=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
 XMS0 H0 HYS0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1 H1 HYS1B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIH0N HYS0B HYS0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -2,9 +2,10 @@
 .subckt hzw_envdet VDDA VSS TANK DET NB_DET BIAS_EN
 
 * input coupling and gate bias
-* Cc, 1 pF, is three times MD's gate (0.33 pF). RG is 2 kohm: its thermal noise reaches DET
-* multiplied by gm*RL, and the replica's loop needs its pole above crossover with the larger gate.
-XCC TANK G sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* Cc, 0.8 pF, is 2.4 times MD's gate (0.33 pF): CV below must equal Cc and the replica's CCR, and
+* DET's return after a strong burst follows RL times CV. RG is 2 kohm: its thermal noise reaches
+* DET multiplied by gm*RL, and the replica's loop needs its pole above crossover with the larger gate.
+XCC TANK G sky130_fd_pr__cap_mim_m3_1 W=19.7 L=19.7
 XRG NB_DET G VSS sky130_fd_pr__res_high_po W=0.69 L=3.2
 
 * The carrier that RG lets through would be rectified by the bias replica and cancel MD's own.
@@ -41,9 +42,9 @@ XRL H DET VSS sky130_fd_pr__res_high_po W=1 L=66
 * A VDDA step pushes (Cc + CCR)*dV/dt into NB_DET through RG and the replica's RGR, which MD copies
 * onto DET a few ns late, through the replica's loop. CV from VDDA pushes the same charge into DET,
 * and RV delays it by as much, so a 20 mV step in 100 ns moves DET by under 0.1 mV. CL keeps DET's
-* high-frequency filter, which RV would otherwise open. RL (CV + CL) is about 40 ns at tt.
+* high-frequency filter, which RV would otherwise open. RL (CV + CL) is about 33 ns at tt.
 XRV DET DV VSS sky130_fd_pr__res_high_po W=1 L=4
-XCV DV VDDA sky130_fd_pr__cap_mim_m3_1 W=29.6 L=29.6
+XCV DV VDDA sky130_fd_pr__cap_mim_m3_1 W=26.3 L=26.3
 XCL DET VSS sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9
 
 * sleep: header off and DET at VSS
