@@ -136,9 +136,9 @@ FER_JOBS ?= 8
 
 fer: setup
 	rm -rf $(RECORDS_BUILD)/fer
-	signoff sim signoff/hazewake.toml model --corner $(subst $(space),$(comma),$(FER_CORNERS)) \
+	signoff sim signoff/hazewake.toml envelope --corner $(subst $(space),$(comma),$(FER_CORNERS)) \
 	    --out $(RECORDS_BUILD)/fer/model -j 2 || test $$? -eq 1
-	$(PY) tools/fer.py $(foreach corner,$(FER_CORNERS),--corner $(corner)=$(RECORDS_BUILD)/fer/model/spec/model/$(corner)) \
+	$(PY) tools/fer.py $(foreach corner,$(FER_CORNERS),--corner $(corner)=$(RECORDS_BUILD)/fer/model/spec/envelope/$(corner)) \
 	    --levels=$(FER_LEVELS) --windows $(FER_WINDOWS) --jobs $(FER_JOBS) --work $(RECORDS_BUILD)/fer/windows \
 	    --table records/fer.md --plot doc/fer.png --command "make fer"
 

@@ -2,8 +2,8 @@ commonmode: comparator trip points against its input common mode, in the drawn c
 * The gain stage drives AOUT, so a source through about 100 ohm of poly overrides it and sets the
 * common mode, within the stage's current times that (printed as aout_v). AUTOZERO resets the
 * stage's gate at wake, as the sequencer does, so that its current stays near its own. ZERO stays
-* low, so REF is free, and it ramps through +-80 mV about the common mode, which covers the trip
-* points where forcing leaves AOUT up to 20 mV off.
+* low, so REF is free, and it ramps at 1 mV/us through +-80 mV about the common mode, which covers
+* the trip points where forcing leaves AOUT up to 20 mV off. The run stops once VF is passed.
 .param cm = 0.75
 .param hys = 1
 .param h0 = {vdd*(hys - 2*floor(hys/2))}
@@ -26,12 +26,12 @@ XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 * common mode on AOUT (INP), ramp on REF (INN)
 VINP inpx 0 {cm}
 XRINP inpx inp 0 sky130_fd_pr__res_high_po W=10 L=3
-VINN innx 0 pwl(0 {cm} 2u {cm} 62u {cm-0.08} 182u {cm+0.08} 242u {cm})
+VINN innx 0 pwl(0 {cm} 2u {cm} 82u {cm-0.08} 242u {cm+0.08})
 XRINN innx inn 0 sky130_fd_pr__res_high_po W=1 L=83
 
 .save v(inp) v(inn) v(out) v(vdda)
 * as in the trip bench: against 20 ns steps, 100 ns move the trip points by under 0.05 mV
-.tran 20n 242u 0 100n
+.tran 20n 160u 0 100n
 .control
 run
 let vhalf = v(vdda)[0]/2

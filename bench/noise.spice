@@ -44,11 +44,12 @@ CW_OUT out 0 10f
 * bench-only forcing, noiseless
 * REF floats in hold, so 1 Gohm gives it a DC level; with the 2 pF hold capacitor that is a pole
 * at 80 Hz, below the band we integrate. The transient raises it out of the way. IDET measures the
-* stage's gain, and the ramp moves DET for the trip point (about 1 mV/us at AOUT).
+* stage's gain, and the ramp moves DET for the trip point as in the trip bench (about 1.1 mV/us at
+* AOUT).
 VREFF reff 0 0.7
 RREFF reff ref 1G noisy=0
 IDET 0 det dc 0 ac 0
-VRAMP rampx 0 dc 0.7 pwl(0 0.70 2u 0.70 62u 0.30 182u 1.00 242u 0.70)
+VRAMP rampx 0 dc 0.7 pwl(0 0.70 2u 0.70 62u 0.50 182u 0.90)
 RRAMP rampx det 270k noisy=0
 
 * schematic copy of the comparator, inputs forced
@@ -152,7 +153,7 @@ echo "poly_noise_ratio = $&poly_noise_ratio"
 * rising trip point at the default code on the same circuit, the ramp through DET as in the
 * trip bench, REF released from its forcing
 alter rreff = 1e16
-tran 20n 242u 0 100n
+tran 20n 70u 0 100n
 let vhalf = v(vdda)[0]/2
 let diff = v(aout) - v(ref)
 meas tran vr find diff when v(out)=vhalf rise=1

@@ -16,8 +16,8 @@ RAZ azx autozero 1k
 VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
 RREL rx release 1k
 
-* burst from 50 ohm, 1.5 to 2.5 us at the envelope's 50% points, 100 ns edges (10-90%)
-VENV env 0 pwl(0 0 1.4375u 0 1.5625u 1 2.4375u 1 2.5625u 0)
+* burst from 50 ohm, 1.5 to 2.0 us at the envelope's 50% points, 100 ns edges (10-90%)
+VENV env 0 pwl(0 0 1.4375u 0 1.5625u 1 1.9375u 1 2.0625u 0)
 VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
@@ -30,11 +30,12 @@ XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
 * At the default trtol of 7 the carrier gets 8 steps a cycle, and trapezoidal integration then
 * detunes the Q 8 tank: TANK's peak came out 0.15 V high at ff_hot. trtol = 2 gives about 17 steps
-* a cycle. Against trtol = 1 and 2 us bursts the delays agree within 5 ns at tt and ss_cold. The
+* a cycle. Against trtol = 1 and 2 us bursts the delays agree within 5 ns at tt and ss_cold, and
+* against bursts of 1 us the 0.5 us burst moves them by under 0.5 ns at tt and ss_cold. The
 * stress figure is an RF peak sampled 17 to 21 times a cycle and moves with the step by up to
 * 20 mV (3 mV at tt); at ff_hot the footer's VGS, the supply, sets it.
 .option trtol=2 klu
-.tran 10p 3.6u 0 10n
+.tran 10p 3.1u 0 10n
 .control
 run
 let vhalf = v(vdda)[0]/2
@@ -60,7 +61,7 @@ echo "fall_us = $&fall_us"
 * falling trip point, 18 mV, over a gain of 4.5) until AOUT is back within 18 mV of its own
 meas tran det_idle avg v(xtop.det) from=1.3u to=1.4u
 meas tran aout_idle avg v(xtop.aout) from=1.3u to=1.4u
-meas tran aout_top max v(xtop.aout) from=1.5u to=2.5u
+meas tran aout_top max v(xtop.aout) from=1.5u to=2.0u
 let det_back = det_idle - 0.004
 let aout_back = aout_idle + 0.018
 meas tran t_det_back when v(xtop.det)=det_back rise=last

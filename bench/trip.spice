@@ -1,7 +1,8 @@
 trip: comparator trip points at the gain stage's output, through the sampled reference
 * DET comes from the real detector and the ramp enters it through a 270 kohm poly resistor, so it
-* reaches the comparator through the gain stage, which moves it about 1 mV/us at AOUT. The zero
-* phase samples the ramp's static pull, so (AOUT - REF) starts from the injection offset.
+* reaches the comparator through the gain stage: DET's 20 kohm and the stage's gain of about 5 make
+* 3.3 mV/us at the source about 1.1 mV/us at AOUT. The zero phase samples the ramp's static pull,
+* so (AOUT - REF) starts from the injection offset. The run stops once the ramp down has passed VF.
 .param hys = 1
 .param h0 = {vdd*(hys - 2*floor(hys/2))}
 .param h1 = {vdd*floor(hys/2)}
@@ -22,14 +23,14 @@ XBIAS vdda 0 en nbrf nbcas nbdet nbcmp hzw_bias
 XCORE vdda 0 vdda nbdet nbcmp en zero az rel h0 h1 out det aout ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 
-* ramp of (AOUT - REF): up to about +70 mV, down to -70 mV, back
-VRAMP rampx 0 pwl(0 0.70 2u 0.70 62u 0.30 182u 1.00 242u 0.70)
+* ramp of (AOUT - REF): up to about +65 mV, then down
+VRAMP rampx 0 pwl(0 0.70 2u 0.70 62u 0.50 182u 0.90)
 XRAMP rampx det 0 sky130_fd_pr__res_high_po W=1 L=830
 
 .save v(ref) v(det) v(aout) v(out) v(vdda)
 * A 100 ns step moves the ramp by 0.1 mV; against 20 ns steps the trip points agree within
 * 0.15 mV at a third of the CPU time.
-.tran 20n 242u 0 100n
+.tran 20n 120u 0 100n
 .control
 run
 let vhalf = v(vdda)[0]/2
@@ -38,8 +39,8 @@ meas tran det_v avg v(det) from=1.3u to=1.9u
 meas tran aout_v avg v(aout) from=1.3u to=1.9u
 meas tran vr find diff when v(out)=vhalf rise=1
 meas tran vf find diff when v(out)=vhalf fall=1
-meas tran span_max max diff from=2u to=242u
-meas tran span_min min diff from=2u to=242u
+meas tran span_max max diff from=2u to=120u
+meas tran span_min min diff from=2u to=120u
 let vr_mv = vr*1000
 let vf_mv = vf*1000
 let window_mv = vr_mv - vf_mv

@@ -1,9 +1,11 @@
 wake: the whole macro, two wake windows with a burst each
-* Window 1's burst starts at VALID; window 2's after 4 us of quiet. Each burst lasts 1 us, and its
+* Window 1's burst starts at VALID; window 2's after 4 us of quiet. Each burst lasts 0.5 us, and its
 * envelope rises and falls in 100 ns (10-90%); start and end are its 50% points.
 * The carrier costs about 17 steps a cycle (XSPICE holds trtol at 1), so nearly all of the run is
-* spent inside the bursts. A burst of 1 us is as long as the rise row allows, and against bursts of
-* 2 us the rise, fall and valid times agree within 5 ns at tt and ss_cold (doc/design.md).
+* spent inside the bursts. Behind the gain stage OUT rises about 0.1 us into a burst, and DET and
+* AOUT reach their burst levels well inside 0.5 us; a rise later than that would not be seen and
+* fails the bench. Against bursts of 1 us the rise, fall and valid times agree within 1 ns at tt
+* and ss_cold (doc/design.md).
 .param pin_dbm = -30
 
 .include bench/include/hzw_seq_cosim.spice
@@ -25,7 +27,7 @@ RRST rstx rst_n 1k
 XSEQ vddd 0 en clk rst_n bias_en zero autozero release valid hzw_seq_harness
 
 * burst from 50 ohm
-VENV env 0 pwl(0 0 1.6875u 0 1.8125u 1 2.6875u 1 2.8125u 0 11.125u 0 11.25u 1 12.125u 1 12.25u 0)
+VENV env 0 pwl(0 0 1.6875u 0 1.8125u 1 2.1875u 1 2.3125u 0 11.125u 0 11.25u 1 11.625u 1 11.75u 0)
 VCAR carrier 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50

@@ -738,8 +738,9 @@ def comparator(draw, x, y):
         "M1": (8.0, 1.25), "M2": (8.0, 1.25),       # XM1A to XM1H, XM2A to XM2H
         "MX1": (8.0, 1.25), "MX2": (8.0, 1.25),     # XMX1A to XMX1E, XMX2A to XMX2E
         "load": (12.0, 2.0),                        # every instance of M3 to M8
-        "trim": (3.7, 2.0),                         # XMH0, XMH1A and XMH1B
-        "trim base": (6.5, 2.0),                    # XMHB, always on
+        "trim": (3.4, 2.0),                         # XMH0, XMH1A and XMH1B
+        "trim base": (6.0, 2.0),                    # XMHB, always on
+        "M4T": (3.0, 4.0),                          # XM4T, beside M4
         "MS0": (1.0, 0.5), "MS1": (1.0, 0.5), "MR": (1.0, 0.5),
         "M9": (2.0, 1.0), "M10": (2.0, 1.0),
         "MCL": (0.42, 0.5),
@@ -799,6 +800,7 @@ def comparator(draw, x, y):
                 *loads,
                 ("p", *sizes["trim"], ["H0", "A", "H1", "A"], ["B"] * 3),
                 ("p", *sizes["trim base"], ["A", "VDDA"], ["B"]),
+                ("p", *sizes["M4T"], ["VDDA", "B"], ["A"]),
                 ("p", *sizes["MS0"], ["H0", "VDDA", "H1"], ["HYS0B", "HYS1B"]),
                 ("p", *sizes["MR"], ["A", "VDDA"], ["RELEASE"]),
                 ("ntap", "VDDA")]

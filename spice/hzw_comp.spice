@@ -58,7 +58,7 @@ XMX2E A INN A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.25 ad=2.32 as=2.32 pd=16.5
 
 * first-stage loads: one unit of W/L = 12/2 (24 um2), each its own instance for mismatch,
 * moderate inversion near the trip (gm/ID 15)
-* VF follows M4/M3 and VR follows M5/M6, both positive in (AOUT - REF): about 29 and 40 mV at tt
+* VF follows M4/M3 and VR follows M5/M6, both positive in (AOUT - REF): about 28 and 39 mV at tt
 * at the gain stage's ramp of about 1.2 mV/us. M3 went from eight units to seven and M5 from ten to
 * eight when the comparator moved behind the gain stage and its tail grew, which had lifted both
 * trip points by 4 to 6 mV.
@@ -89,14 +89,17 @@ XM5F A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=
 XM5G A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM5H A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* hysteresis code: one trim of 6.5/2 beside M5 is always on, and HYS0 switches in one trim of
-* 3.7/2 and HYS1 two, so VR steps evenly by about 1.6 mV a code and VF stays put. Both trip points
-* grow with absolute temperature, so VF >= 18 mV at ss_cold and VR <= 50 mV at ff_hot leave the code
-* a window of 9.2 to 13.7 mV at tt.
-XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.5 L=2 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=3.7 L=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
-XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=3.7 L=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
-XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=3.7 L=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+* a long trim beside M4 takes VF down by about 1.5 mV, which leaves room to bring VR down with it
+XM4T B A VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* hysteresis code: one trim of 6/2 beside M5 is always on, and HYS0 switches in one trim of 3.4/2
+* and HYS1 two, so VR steps evenly by about 1.5 mV a code and VF stays put. Both trip points grow
+* with absolute temperature, so VF >= 18 mV at ss_cold and VR <= 50 mV at ff_hot leave the code a
+* window of 9.8 to 13.8 mV at tt.
+XMHB A B VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMH0 A B H0 VDDA sky130_fd_pr__pfet_01v8 W=3.4 L=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMH1A A B H1 VDDA sky130_fd_pr__pfet_01v8 W=3.4 L=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMH1B A B H1 VDDA sky130_fd_pr__pfet_01v8 W=3.4 L=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMS0 H0 HYS0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1 H1 HYS1B VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIH0N HYS0B HYS0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -188,8 +188,10 @@ def measure_wake(waves, supply, settle_mv=1.0, limit_us=1.0, valid_limit_us=2.0)
     else:
         settled = time[span][outside[-1] + 1]
 
-    # the signal at the comparator's input, and the detector's own drop, late in the burst
-    late = (start + 0.5e-6, ends[-1] - 0.1e-6)
+    # the signal at the comparator's input, and the detector's own drop, over the burst's second
+    # half less its last tenth
+    length = ends[-1] - start
+    late = (start + 0.5 * length, ends[-1] - 0.1 * length)
     figures["signal_mv"] = [(mean_between(time, waves["aout"], *late) - aout_idle) * 1e3]
     figures["det_drop_mv"] = [(det_idle - mean_between(time, waves["det"], *late)) * 1e3]
     figures["valid_us"] = [(max(valid_rise, settled) - enable) * 1e6]

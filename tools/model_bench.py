@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block simulations give hzw_env's parameters, then the model and the transistors
 take the same -30 dBm burst. Runs in $SIGNOFF_DIR, on the header and cells that signoff wrote."""
+import argparse
 import json
 import math
 import os
@@ -21,14 +22,12 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 
 # burst timing shared with bench/model/burst.spice
 BURST_START = 1.5e-6
-BURST_END = 2.5e-6
+BURST_END = 2.0e-6
 EDGE = 125e-9
 BURST_LEVEL = -30.0
 LEVELS = (-36.0, -30.0, -24.0)
 # DET may move this much from the deck's first instant to its idle reading
 START_DRIFT = 1e-3
-# the corner where the model's delay is held against the transistors'
-AGREEMENT_CORNER = "tt"
 
 
 def run_deck(work, name, text, figures, optional=()):
@@ -207,7 +206,12 @@ def comparator_fit(work, params, comparator):
     return tau_rise, tau_fall
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--agreement", action="store_true",
+                        help="also run the transistors' burst and compare the model's delay with it")
+    args = parser.parse_args(argv)
+
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     for needed in ("header.spice", "cells.spice"):
@@ -260,8 +264,8 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # The transistors' burst costs more than the rest of the bench, and only the typical corner
-    # is held against the model, so it runs there alone.
-    if os.environ.get("SIGNOFF_CORNER") != AGREEMENT_CORNER:
+    # is held against the model, so it runs on a bench of its own there.
+    if not args.agreement:
         return
     burst = transistor_burst(work)
     print(f"transistor_drop_mv = {burst['transistor_drop_mv']:.6g}")

@@ -1,5 +1,5 @@
-model burst: the transistors' detection delay, a -30 dBm burst of 1 us after one wake
-* The burst's envelope starts at 1.5 us and ends at 2.5 us, at its 50% points, with 100 ns edges,
+model burst: the transistors' detection delay, a -30 dBm burst of 0.5 us after one wake
+* The burst's envelope starts at 1.5 us and ends at 2.0 us, at its 50% points, with 100 ns edges,
 * as in tools/model_bench.py.
 * The step is held to 200 ps, 2.6 samples a carrier cycle, so the burst is seen from its first
 * cycle and the error control takes over. A 1 ns step missed its start and read the rise 45 ns
@@ -21,7 +21,7 @@ RAZ azx az 1k
 VREL rx 0 pwl(0 0 1.1125u 0 1.1145u {vdd})
 RREL rx rel 1k
 
-VENV env 0 pwl(0 0 1.4375u 0 1.5625u {emf} 2.4375u {emf} 2.5625u 0)
+VENV env 0 pwl(0 0 1.4375u 0 1.5625u {emf} 1.9375u {emf} 2.0625u 0)
 VCAR carrier 0 sin(0 1 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
@@ -46,16 +46,16 @@ CW_OUT out 0 10f
 
 .save v(out) v(det) v(ref) v(vdda)
 .option klu trtol=2
-.tran 1n 3.7u 0 200p
+.tran 1n 3.2u 0 200p
 .control
 run
 let vhalf = v(vdda)[0]/2
 meas tran t_rise when v(out) = vhalf rise=1
 meas tran t_fall when v(out) = vhalf fall=1
 meas tran det_before avg v(det) from=1.3u to=1.4u
-meas tran det_during avg v(det) from=2.3u to=2.4u
+meas tran det_during avg v(det) from=1.8u to=1.9u
 let transistor_rise_us = 1e6*t_rise - 1.5
-let transistor_fall_us = 1e6*t_fall - 2.5
+let transistor_fall_us = 1e6*t_fall - 2.0
 let transistor_drop_mv = 1000*(det_before - det_during)
 echo "transistor_delay_us = $&transistor_rise_us"
 echo "transistor_fall_us = $&transistor_fall_us"

@@ -1,7 +1,7 @@
 model comparator: trip points at the default code, and the response to a burst-sized step
 * As in the trip bench, DET comes from the real detector and is pulled through 270 kohm of poly, and
-* the gain stage takes it to AOUT: (AOUT - REF) rises to about +80 mV and falls back at about
-* 1.2 mV/us, then DET steps by about 140 mV with 100 ns edges for 4 us, which drives AOUT to its
+* the gain stage takes it to AOUT: (AOUT - REF) rises to about +65 mV and falls back at about
+* 1.1 mV/us, then DET steps by about 140 mV with 100 ns edges for 4 us, which drives AOUT to its
 * limit. The step's waveform and OUT are written for the model's fit.
 .include header.spice
 .include cells.spice
@@ -21,7 +21,7 @@ XCORE vdda 0 vdda nbdet nbcmp en zero az rel vdda 0 out det aout ref hzw_core
 XLOAD out 0 0 vdda vdda outb sky130_fd_sc_hd__inv_1
 CW_OUT out 0 10f
 
-VRAMP rampx 0 pwl(0 0.70 2u 0.70 62u 0.30 122u 0.70 125u 0.70 125.1u -1.30 129.1u -1.30 129.2u 0.70 134u 0.70)
+VRAMP rampx 0 pwl(0 0.70 2u 0.70 62u 0.50 122u 0.70 125u 0.70 125.1u -1.30 129.1u -1.30 129.2u 0.70 134u 0.70)
 XRAMP rampx det 0 sky130_fd_pr__res_high_po W=1 L=830
 
 .save v(ref) v(aout) v(out) v(vdda)

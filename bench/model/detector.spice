@@ -1,6 +1,6 @@
 model detector: RF stage and detector over three input levels, and the switch's injection
-* Levels of -36, -30 and -24 dBm follow each other for 0.5 us each, with 100 ns envelope edges;
-* each is read over its last 90 ns. ZERO falls at 0.1 us, and REF - DET before and after it gives
+* Levels of -36, -30 and -24 dBm follow each other for 0.35 us each, with 100 ns envelope edges;
+* each is read over its last 90 ns, after DET has settled for five of its time constants or more. ZERO falls at 0.1 us, and REF - DET before and after it gives
 * the injection. The step is held to 50 ps, because 10 ns steps can sample the 1.9 GHz carrier at
 * its zeros and miss a burst that starts from nothing.
 * BIAS_EN and ZERO are high from the start and AUTOZERO low, so the run starts from the settled
@@ -23,7 +23,7 @@ VREL rx 0 0
 RREL rx rel 1k
 
 * staircase of the burst's envelope, from 50 ohm
-VENV env 0 pwl(0 0 0.2875u 0 0.4125u {emf1} 0.7875u {emf1} 0.9125u {emf2} 1.2875u {emf2} 1.4125u {emf3} 1.8u {emf3})
+VENV env 0 pwl(0 0 0.2875u 0 0.4125u {emf1} 0.6375u {emf1} 0.7625u {emf2} 0.9875u {emf2} 1.1125u {emf3} 1.35u {emf3})
 VCAR carrier 0 sin(0 1 1.9g)
 BRF rfx 0 V = v(env)*v(carrier)
 RSRC rfx rfin 50
@@ -48,7 +48,7 @@ CW_OUT out 0 10f
 
 .save v(xrf.g) v(tank) v(det) v(aout) v(ref) v(env)
 .option klu
-.tran 1n 1.8u 0 50p
+.tran 1n 1.35u 0 50p
 .control
 run
 let refaout = v(ref) - v(aout)
@@ -65,7 +65,7 @@ echo "aout_idle_v = $&aout_idle"
 
 * amplitudes at M1's gate and TANK, DET's mean, at the end of each level
 foreach level 1 2 3
-  let stop = 0.2875u + $level*0.5u - 2.5n
+  let stop = 0.2875u + $level*0.35u - 2.5n
   let start = stop - 90n
   meas tran gate_hi max v(xrf.g) from=$&start to=$&stop
   meas tran gate_lo min v(xrf.g) from=$&start to=$&stop
