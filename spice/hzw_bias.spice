@@ -37,8 +37,10 @@ XMPU PG BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2
 XMNG NG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
-* X is low in sleep and after power-up, so MPI feeds NG until MPS, a tenth of a mirror
-* device, has charged X to VDDA; MPI is then off and MPS carries no current.
+* X is low in sleep, and after power-up only if BIAS_EN stayed low through the supply's ramp.
+* MPI then feeds NG until MPS, a tenth of a mirror device, has charged X to VDDA; MPI is then off
+* and MPS carries no current. With BIAS_EN high through the ramp, X rises with VDDA, MPI never
+* injects and the core can stay off until the next sleep.
 * MPI's L = 1 limits the kick, so the current does not overshoot from the grounded state.
 XMPS X PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNX X ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
