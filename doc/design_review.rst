@@ -239,8 +239,8 @@ Review of the next step
 The plan for long range (a gain stage after the detector, a lower RF current, a low-power mode
 and the whole front end drawn) was read by one reviewer, and C6 to C9 come from runs on the built
 macro: a clean clone with an empty HOME, and runs kept out of the project. C6 to C8 are closed
-here. C1 to C5 and C9 are answered by the auto-zeroed gain stage hzw_gain, which is not built yet
-and stands in ``signoff/pending``.
+here. C1 to C4 and C9 are answered by the auto-zeroed gain stage hzw_gain, which is built and drawn
+in hzw_core; the rows named below judge it in every CI run.
 
 .. list-table::
    :header-rows: 1
@@ -256,38 +256,42 @@ and stands in ``signoff/pending``.
        against its replica) by its gain, so a 3-sigma part idles outside the window of the
        switch and the comparator, and OUT fires at release or the tail starves.
      - blocker
-     - To be built with hzw_gain: its input AC-coupled from DET and its gate reset while zeroing,
-       the reset opening one phase before REF's switch, so AOUT's idle level comes from the
-       stage's own bias and its injection is sampled into REF.
-     - Not built yet (``hzw_gain`` in ``signoff/pending``). Planned: AOUT's idle level as a row
-       over 30 mismatch samples at ss_cold, ff_hot and 1.62 V 70 C; the quiet bench in
-       mismatch.
+     - hzw_gain's input is AC-coupled from DET, and its gate is tied to AOUT while AUTOZERO is
+       high, so AOUT idles at the stage's own level whatever DET's is. AUTOZERO falls four cycles
+       before ZERO, so the reset's step is sampled into REF.
+     - Rows ``aout_level`` at every corner, ``aout_level_hot_low_supply`` and
+       ``aout_level_mismatch`` (30 samples at ss_cold, where AOUT idles highest);
+       ``no_false_edge_mismatch`` and ``supply_step_mismatch`` on the quiet bench, 10 samples at
+       each corner. ff_hot is not run in mismatch for AOUT's level.
    * - C2
      - A stage load hung from VDDA makes AOUT follow a 20 mV supply step one to one, to about
        VF at ss_cold. DET's own step residue is multiplied by the gain, and an inverting stage
        turns REF's droop and injection toward the trip.
      - blocker
-     - To be built with hzw_gain: AOUT referred to VSS with its load's current following a gate
-       referred to VDDA, DET's residue down to 0.5 mV, and a held-error budget at the
-       comparator's input (2 mV toward the trip, 5 mV away from it).
-     - Not built yet. Planned: ``supply_step`` read as AOUT - REF at every corner and in
-       mismatch, and a held-error row on the droop bench.
+     - AOUT is referred to VSS by a diode load of the input device's own unit, and the load's
+       current comes from a PMOS mirror whose gate follows VDDA. 19 fF from VDDA to the stage's
+       gate cancels NB_CMP's share of the step.
+     - Rows ``supply_step`` (AOUT - REF, step after 190 us) at every corner,
+       ``supply_step_mismatch``, ``held_error`` (droop bench, at most 2 mV toward the trip point
+       and 5 mV away from it) and ``hold_droop``. DET's own share of the step has no row.
    * - C3
      - From REF at VSS, a stage of 44 to 50 kohm into 2.7 pF (140 ns) leaves REF about 3 mV short
        of AOUT at the end of zero at ss_cold, toward VR.
      - major
-     - To be built with hzw_gain: REF within 0.5 mV of AOUT at ZERO's fall at every corner,
-       slewing from VSS included.
-     - Not built yet. Planned: ``wake_zero_error`` and ``enable_to_valid`` at every corner, and
-       1.62 V 70 C in ``make crossings``.
+     - REF slews from VSS through the switch while the reset holds AOUT at its level, and the
+       reset opens four cycles before ZERO falls.
+     - Rows ``wake_zero_error``, ``quiet_zero_error``, ``refhold_zero_error`` and
+       ``enable_to_valid`` at every corner. ``make crossings`` has not been run with the gain
+       stage, so 1.62 V and 70 C is not covered on the whole circuit.
    * - C4
      - Cutting the RF current to meet 1.2 mA with the resistors low takes DET's drop to about
        18.5 mV at -36 dBm at ss_cold and ff_hot, which a gain of 3 can not lift past VR.
      - major
-     - To be built with hzw_gain: a gain of 5 or more at every corner, DET's noise down to
-       0.8 mV rms, and det_burst read at the comparator's input.
-     - Not built yet. Planned: ``detect_m36_stretch`` at every corner, ``make sensitivity`` at
-       -33, -36 and -39 dBm, the noise bench.
+     - A gain of about five, set by the ratio of the input's fingers to the load's, and a
+       quieter detector. det_burst is read at the comparator's input (AOUT's rise).
+     - Rows ``gain_stage_gain``, ``detect_m36_stretch`` at every corner, ``det_burst``,
+       ``det_burst_mismatch``, ``det_noise``, ``noise_total`` and ``trip_over_noise``.
+       ``make sensitivity`` has not been run with the gain stage.
    * - C5
      - Fourteen wake runs at about 9 CPU-minutes already fill the CI budget, so a gain stage, a
        second mode and a slower extracted front end can not fit.
@@ -345,7 +349,11 @@ and stands in ``signoff/pending``.
      - The hysteresis code moves VR by about 0.9 mV a step, a tenth of a dB of sensitivity, so
        the pin can not be used against chatter.
      - minor
-     - To be built with hzw_gain: with the gain in front of the comparator, the code spans a
-       window of about 10 to 25 mV, with VF >= 18 mV and VR <= 50 mV at every code.
-     - Not built yet. The trip bench already runs every code at every corner (rows
-       ``trip_fall``, ``trip_rise``, ``trip_window``).
+     - The trims sit behind the gain stage, and the code moves VR by about 1.5 mV a step at the
+       comparator's input (AOUT - REF). The window runs from 11.0 mV at code 00 to 14.5 mV at
+       code 11 at tt, about 3.8 times the rms noise there (noise_total times the stage's gain),
+       and to 16.7 mV at ff_hot, with VF at least 22.7 mV and VR at most 48.5 mV at every code and
+       corner (CI run at a356c0f). The plan's 25 mV window would put VR near 57 mV at ff_hot,
+       where VF is 32 mV, past VR's 50 mV.
+     - Rows ``trip_fall``, ``trip_rise`` and ``trip_window`` at every code and corner, and
+       ``trip_window_top`` (code 11, at least 12 mV).

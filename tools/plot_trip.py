@@ -69,7 +69,7 @@ def main(argv=None):
         axes.plot(*zip(*rise[code]), color=color, marker="o", label=f"VR, code {label}")
         axes.plot(*zip(*fall[code]), color=color, marker="s", linestyle="--", label=f"VF, code {label}")
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("REF - DET at the trip (mV)")
+    axes.set_ylabel("AOUT - REF at the trip (mV)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     axes.set_title(f"Trip points at {args.corner}, extracted core, schematic bias\n" + args.run, fontsize=8)

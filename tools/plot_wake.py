@@ -5,6 +5,7 @@ import os
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -36,7 +37,11 @@ def main(argv=None):
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right", fontsize=8)
 
-    awake = waves["zero"] > 0.5 * waves["zero"].max()
+    # both windows, bursts included, less each wake's first 0.3 us
+    awake = waves["en"] > 0.5 * waves["en"].max()
+    rise = np.nonzero(np.diff(awake.astype(int)) == 1)[0]
+    for index in rise:
+        awake &= ~((time > time[index]) & (time < time[index] + 0.3))
     axes[2].plot(time, waves["det"], label="DET")
     axes[2].set_ylim(waves["det"][awake].min() - 0.02, waves["det"][awake].max() + 0.05)
     axes[2].set_ylabel("V")

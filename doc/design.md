@@ -1,5 +1,10 @@
 # hazewake design notes
 
+Most of these notes were written before the gain stage, hzw_gain, was placed between DET and the
+comparator (commit 9861024), and have not been brought up to it: where they speak of REF - DET,
+the comparator now sees AOUT - REF, and their figures are those of the runs that they name. The
+README and the datasheet describe the present circuit.
+
 The macro amplifies the 1.9 GHz carrier in a tuned cascode, turns its envelope into a drop of DET
 in a square-law detector, and compares DET with REF, a copy of DET's idle level that the wake
 sequence samples onto a 2 pF capacitor. The comparator's two trip points both lie on the positive

@@ -6,13 +6,19 @@ tables here, misses and failed runs included. Each table of the transistors is w
 `build/records/`), the spread of M1's current by `tools/rf_spread.py` from the run logs, and the
 frame error rate by `tools/fer.py`; the first lines of each name the command that made it. Every run simulates the drawn core extracted (`build/gds/hzw_core.gds`, which `make layout` writes), and the bias and RF stage as schematics.
 
-| command | configuration | what it runs | table | CPU time |
+| command | configuration | what it runs | table | CPU time at 613d187 |
 |---|---|---|---|---|
-| `make crossings` | `crossings.toml` | the bias, rfgain, refhold, trip, strong (-10 and -20 dBm) and wake benches at the crossed corners, no mismatch | `crossings.md` | about 75 min |
-| `make sensitivity` | `signoff/hazewake.toml` | the wake bench at -30, -33 and -36 dBm at tt, ss_cold and ff_hot | `sensitivity.md` | about 40 min |
+| `make crossings` | `crossings.toml` | the bias, rfgain, refhold, trip, gain, current, droop, quiet, noise, strong (-10 and -20 dBm) and wake benches at the crossed corners, no mismatch | `crossings.md` | about 75 min |
+| `make sensitivity` | `signoff/hazewake.toml` | the wake bench at -30, -33, -36 and -39 dBm at tt, ss_cold and ff_hot | `sensitivity.md` | about 40 min |
 | `make mismatch300` | `mismatch300.toml` | the trip bench with 300 mismatch samples at tt and ss_cold | `mismatch300.md` | about 1 hour |
 | `make rf-spread` | `signoff/hazewake.toml` | the rfgain bench with 30 mismatch samples at tt and ss_cold, M1's current split into its sources | `rf_spread.md` | about 10 min |
-| `make fer` | `signoff/hazewake.toml` | the model bench at tt and ss_cold, then 1000 beacon windows on the model at each level from -40 to -24 dBm | `fer.md`, `../doc/fer.png` | about 1.5 hours |
+| `make fer` | `signoff/hazewake.toml` | the envelope bench at tt and ss_cold, then 1000 beacon windows on the model at each level from -40 to -24 dBm | `fer.md`, `../doc/fer.png` | about 1.5 hours |
+
+The tables now committed were made before the gain stage was added and have not been run again
+since: `crossings.md`, `sensitivity.md` and `mismatch300.md` at commit 613d187 (the circuit of
+dadae34), `fer.md` and `../doc/fer.png` at abd8670. They describe that circuit, with the
+comparator at DET and REF. `rf_spread.md` was made at 152518d, with M1's current chain as it is
+now and the tank before its retuning at 1fffb6b. The targets themselves run the present circuit.
 
 `make records` runs the first three. The runs use 8 cores unless told otherwise, for example
 `make crossings RECORDS_JOBS=2`. A target stops with an error when signoff can't read its
