@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from hzwmeasure import read_waves  # noqa: E402
+from hzwmeasure import read_waves, windows  # noqa: E402
 
 
 def main(argv=None):
@@ -37,11 +37,10 @@ def main(argv=None):
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right", fontsize=8)
 
-    # both windows, bursts included, less each wake's first 0.3 us
-    awake = waves["en"] > 0.5 * waves["en"].max()
-    rise = np.nonzero(np.diff(awake.astype(int)) == 1)[0]
-    for index in rise:
-        awake &= ~((time > time[index]) & (time < time[index] + 0.3))
+    # axis limits from both windows, bursts included, less the first 0.6 us of each wake and EN's fall
+    awake = np.zeros_like(time, dtype=bool)
+    for enable, disable in windows(waves, waves["en"].max()):
+        awake |= (waves["time"] > enable + 0.6e-6) & (waves["time"] < disable - 20e-9)
     axes[2].plot(time, waves["det"], label="DET")
     axes[2].set_ylim(waves["det"][awake].min() - 0.02, waves["det"][awake].max() + 0.05)
     axes[2].set_ylabel("V")
